@@ -1,0 +1,1 @@
+"""SENBAL bench measurements"""

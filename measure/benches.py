@@ -1,0 +1,211 @@
+"""Bench records to figures"""
+
+import sys
+
+import numpy as np
+
+from . import function, iip3, noise, psrr, sparam, stability, startup
+from .errors import MeasureError
+from .sweep import band_max, band_min, value_at
+from .wrdata import read_wrdata
+
+BAND = (0.4e9, 2.4e9)
+SUPPLY_BAND = (1e6, 1e9)
+STABILITY_BAND = (1e6, 10e9)
+RANGES = ("high", "low")
+
+
+def _read(folder, name, scale):
+    record = read_wrdata(folder / name)
+    record.expect_scale(scale)
+    print(f"read {name}: {len(record.scale)} points, vectors {' '.join(record.vectors)}", file=sys.stderr)
+    return record
+
+
+def _within(record, compute):
+    try:
+        return compute()
+    except MeasureError as error:
+        raise MeasureError(f"{record.path.name}: {error}") from None
+
+
+def measure_sparam(folder):
+    figures = {}
+    gain_1ghz = {}
+    phase = {}
+    for name in RANGES:
+        record = _read(folder, f"sparam_{name}.txt", "frequency")
+        frequency = record.scale
+        vin, vop, von, vcg, vcs = (record.vector(vector, "complex")
+                                   for vector in ("vin", "vop", "von", "vcg", "vcs"))
+
+        def compute():
+            vin_2g4 = value_at(frequency, vin, 2.4e9)
+            return {
+                "s11_max": band_max(frequency, sparam.s11_db(vin), *BAND),
+                "gain_min": band_min(frequency, sparam.gain_db(vop, von), *BAND),
+                "gain_1ghz": float(sparam.gain_db(value_at(frequency, vop, 1e9), value_at(frequency, von, 1e9))),
+                "phase": float(sparam.phase_error_deg(value_at(frequency, vop, 2.4e9),
+                                                      value_at(frequency, von, 2.4e9))),
+                "s11_2g4": float(sparam.s11_db(vin_2g4)),
+                "cx_2g4": float(sparam.input_capacitance_ff(2.4e9, vin_2g4)),
+                "cg": float(sparam.db(value_at(frequency, vcg, 1e9))),
+                "cs": float(sparam.db(value_at(frequency, vcs, 1e9))),
+            }
+
+        result = _within(record, compute)
+        gain_1ghz[name] = result["gain_1ghz"]
+        phase[name] = result["phase"]
+        figures[f"s11_{name}_max_db"] = result["s11_max"]
+        figures[f"gain_{name}_min_db"] = result["gain_min"]
+        figures[f"gain_cg_{name}_db"] = result["cg"]
+        figures[f"gain_cs_{name}_db"] = result["cs"]
+        figures[f"balance_{name}_db"] = result["cg"] - result["cs"]
+        if name == "high":
+            figures["s11_high_2g4_db"] = result["s11_2g4"]
+            figures["cx_high_ff"] = result["cx_2g4"]
+
+    figures["range_step_db"] = gain_1ghz["high"] - gain_1ghz["low"]
+    figures["phase_error_max_deg"] = max(phase.values())
+    figures["phase_error_high_deg"] = phase["high"]
+    figures["phase_error_low_deg"] = phase["low"]
+    order = ["s11_high_max_db", "s11_low_max_db", "gain_high_min_db", "gain_low_min_db", "range_step_db",
+             "phase_error_max_deg", "phase_error_high_deg", "phase_error_low_deg", "s11_high_2g4_db", "cx_high_ff",
+             "gain_cg_high_db", "gain_cs_high_db", "gain_cg_low_db", "gain_cs_low_db", "balance_high_db",
+             "balance_low_db"]
+    return {name: figures[name] for name in order}
+
+
+def measure_noise(folder):
+    record = _read(folder, "noise.txt", "frequency")
+    frequency = record.scale
+    inoise = record.vector("inoise_spectrum", "real")
+
+    def compute():
+        nf_db = noise.noise_figure_db(inoise)
+        return {
+            "nf_high_max_db": band_max(frequency, nf_db, *BAND),
+            "nf_high_1ghz_db": float(noise.noise_figure_db(value_at(frequency, inoise, 1e9))),
+            "nf_high_2g4_db": float(noise.noise_figure_db(value_at(frequency, inoise, 2.4e9))),
+        }
+
+    return _within(record, compute)
+
+
+def _two_tone(folder, name):
+    record = _read(folder, name, "time")
+    vod = record.vector("vod", "real")
+    vemf = record.vector("vemf", "real")
+    result = _within(record, lambda: iip3.two_tone(record.scale, vod, vemf))
+    print(f"{name}: Pin {result.pin_dbm:.2f} dBm, fundamental {result.fundamental_dbv:.2f} dBV, "
+          f"IM3 {result.im3_dbv:.2f} dBV", file=sys.stderr)
+    return result
+
+
+def measure_iip3(folder):
+    figures = {}
+
+    # Read the tones-off floor
+    record = _read(folder, "iip3_off.txt", "time")
+    vod = record.vector("vod", "real")
+    floor_0g95 = _within(record, lambda: iip3.floor_dbv(record.scale, vod, iip3.IM3_HZ))
+    floor_1g10 = _within(record, lambda: iip3.floor_dbv(record.scale, vod, iip3.UPPER_IM3_HZ))
+
+    # Measure both levels of each range
+    for name in RANGES:
+        upper = _two_tone(folder, f"iip3_{name}_1.txt")
+        lower = _two_tone(folder, f"iip3_{name}_2.txt")
+        if upper.pin_dbm <= lower.pin_dbm:
+            raise MeasureError(f"iip3_{name}_1.txt must hold the higher tone level "
+                               f"({upper.pin_dbm:.2f} dBm against {lower.pin_dbm:.2f} dBm)")
+        figures[f"iip3_{name}_dbm"] = lower.iip3_dbm
+        figures[f"im3_slope_{name}"] = iip3.im3_slope(upper, lower)
+        figures[f"im3_margin_{name}_db"] = lower.im3_dbv - floor_0g95
+
+    figures["floor_0g95_dbv"] = floor_0g95
+    figures["floor_1g10_dbv"] = floor_1g10
+    order = ["iip3_high_dbm", "iip3_low_dbm", "im3_slope_high", "im3_slope_low", "floor_0g95_dbv",
+             "floor_1g10_dbv", "im3_margin_high_db", "im3_margin_low_db"]
+    return {name: figures[name] for name in order}
+
+
+def measure_psrr(folder):
+    figures = {}
+    ripple = {}
+    worst = {}
+    for name in RANGES:
+        record = _read(folder, f"psrr_{name}.txt", "frequency")
+        frequency = record.scale
+        vdd, vop, von, vcg, vcs, vx = (record.vector(vector, "complex")
+                                       for vector in ("vdd", "vop", "von", "vcg", "vcs", "vx"))
+
+        def compute():
+            return {
+                "supply": band_max(frequency, psrr.supply_gain_db(vdd, vop - von), *SUPPLY_BAND),
+                "cg": band_max(frequency, psrr.supply_gain_db(vdd, vcg), *SUPPLY_BAND),
+                "cs": band_max(frequency, psrr.supply_gain_db(vdd, vcs), *SUPPLY_BAND),
+                "x": band_max(frequency, psrr.supply_gain_db(vdd, vx), *SUPPLY_BAND),
+            }
+
+        result = _within(record, compute)
+        worst[name] = result["supply"]
+        ripple[name] = result
+
+    figures["supply_gain_max_db"] = max(worst.values())
+    for name in RANGES:
+        figures[f"supply_gain_{name}_max_db"] = worst[name]
+    for name in RANGES:
+        for node in ("cg", "cs", "x"):
+            figures[f"ripple_{node}_{name}_db"] = ripple[name][node]
+    return figures
+
+
+def measure_stability(folder):
+    k_min = {}
+    delta_max = {}
+    names = [f"s{row}{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+    for name in RANGES:
+        record = _read(folder, f"stability_{name}.txt", "frequency")
+        frequency = record.scale
+        s3 = np.stack([record.vector(vector, "complex") for vector in names], axis=1).reshape(-1, 3, 3)
+
+        def compute():
+            k, delta = stability.rollett(stability.mixed_mode_two_port(frequency, s3))
+            return band_min(frequency, k, *STABILITY_BAND), band_max(frequency, delta, *STABILITY_BAND)
+
+        k_min[name], delta_max[name] = _within(record, compute)
+
+    return {
+        "k_min": min(k_min.values()),
+        "delta_max": max(delta_max.values()),
+        "k_min_high": k_min["high"],
+        "k_min_low": k_min["low"],
+    }
+
+
+def measure_startup(folder):
+    record = _read(folder, "startup.txt", "time")
+    vdd = record.vector("vdd", "real")
+    vx = record.vector("vx", "real")
+    seconds = _within(record, lambda: startup.settle_time(record.scale, vdd, vx))
+    return {"settle_us": seconds * 1e6}
+
+
+def measure_function(folder):
+    record = _read(folder, "function.txt", "time")
+    vod, vemf, vdd, idd = (record.vector(vector, "real") for vector in ("vod", "vemf", "vdd", "idd"))
+    return _within(record, lambda: {
+        "gain_high_db": function.gain_db(record.scale, vod, vemf),
+        "power_high_mw": function.power_mw(record.scale, vdd, idd),
+    })
+
+
+BENCHES = {
+    "sparam": measure_sparam,
+    "noise": measure_noise,
+    "iip3": measure_iip3,
+    "psrr": measure_psrr,
+    "stability": measure_stability,
+    "startup": measure_startup,
+    "function": measure_function,
+}

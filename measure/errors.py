@@ -1,0 +1,5 @@
+"""Measurement errors"""
+
+
+class MeasureError(Exception):
+    """A record that cannot give a trustworthy figure."""

@@ -1,0 +1,115 @@
+"""Synthetic wrdata records"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """Write a record in the layout of wrdata after wr_singlescale and wr_vecnames."""
+    names = [scale_name]
+    columns = [np.asarray(scale, dtype=float)]
+    for name, values in vectors.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values.astype(float))
+    lines = [" " + " ".join(f"{name:<22}" for name in names)]
+    for row in np.column_stack(columns):
+        lines.append(" " + " ".join(f"{value: .15e}" for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def edit_line(path, number, text):
+    """Replace one line (1 is the header) of a record."""
+    lines = Path(path).read_text().splitlines()
+    lines[number - 1] = text
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def drop_vector(path, name):
+    """Rewrite a record without one vector."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, column in enumerate(names) if column != name]
+    rows = [[line.split()[index] for index in keep] for line in lines]
+    Path(path).write_text("\n".join(" " + " ".join(row) for row in rows) + "\n")
+
+
+def run_measure(bench, folder, environment_folder=False):
+    """Run the command line as the post script does, returning (exit code, figures, stderr)."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    arguments = [sys.executable, "-m", "measure", bench]
+    if environment_folder:
+        environment["SIGNOFF_DIR"] = str(folder)
+    elif folder is not None:
+        arguments += ["--dir", str(folder)]
+    result = subprocess.run(arguments, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unexpected output line: {line!r}"
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def run_ngspice(deck, folder):
+    """Run one deck from tests/cases in folder, failing when ngspice is not installed."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed, so the wrdata layout cannot be checked")
+    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Error" not in result.stdout + result.stderr, result.stdout + result.stderr
+
+
+# Sweeps as the benches run them
+AC_FREQUENCY = np.linspace(10e6, 3e9, 300)
+STABILITY_FREQUENCY = np.logspace(6, 10, 41)
+
+
+def write_sparam(folder, name, vin, vop, von, vcg, vcs, frequency=AC_FREQUENCY):
+    ones = np.ones_like(frequency, dtype=complex)
+    vectors = {"vin": vin * ones, "vop": vop * ones, "von": von * ones, "vcg": vcg * ones, "vcs": vcs * ones}
+    return write_wrdata(Path(folder) / f"sparam_{name}.txt", "frequency", frequency, vectors)
+
+
+def tone_power_amplitude(dbm):
+    """Peak EMF of a 50 ohm source whose available power is dbm."""
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def two_tone(amplitude, a1, a3, step=10e-12, stop=100e-9, extra=None):
+    """Tones at 1.00 and 1.05 GHz through y = a1 x + a3 x^3, plus any extra output signal."""
+    time = np.arange(int(round(stop / step)) + 1) * step
+    vemf = amplitude * (np.cos(2 * np.pi * 1.00e9 * time) + np.cos(2 * np.pi * 1.05e9 * time))
+    vod = a1 * vemf + a3 * vemf**3
+    if extra is not None:
+        vod = vod + extra(time)
+    return time, vod, vemf
+
+
+def cubic_iip3_dbm(amplitude, a1, a3):
+    """IIP3 of the cubic by hand, with the fundamental's own a3 term (9/4 a3 A^3) kept."""
+    pin_dbm = 10 * np.log10(amplitude**2 / (8 * 50) / 1e-3)
+    fundamental = abs(a1 * amplitude + 9 / 4 * a3 * amplitude**3)
+    im3 = 3 / 4 * abs(a3) * amplitude**3
+    return pin_dbm + 10 * np.log10(fundamental / im3)
+
+
+def write_tran(path, time, **vectors):
+    return write_wrdata(path, "time", time, vectors)
