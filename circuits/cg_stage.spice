@@ -1,0 +1,56 @@
+* Common-gate input stage
+
+.subckt cg_stage rfin x cg_out icg vcas vdd vss
+
+* input DC block, bottom plates on rfin
+* 15.1 pF holds S11 near -11 dB at 0.4 GHz; larger costs bottom-plate capacitance at 2.4 GHz
+XCin1 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin2 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin3 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin4 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin5 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin6 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin7 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin8 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCin9 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+* source bias, 270 ohm as two 540 ohm units
+* V(x) = I1 Rb near 0.3 V keeps vcas below 1.45 V at 1.71 V and -40 C
+XRb1 x vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+XRb2 x vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+
+* input device, 1.1 mA at 11 uA/um
+* gm + gmb near 16 mS with 1/Rb gives the 50 ohm match; drains outside so x carries the smaller junction
+XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=123 ps=103
+
+* cascode, 18 uA/um
+* narrow enough to keep cg_out near 100 fF, wide enough for the vcas headroom
+XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
+
+* replica, one finger of M1 and of M1C over 10 Rb
+* cascoded so the replica sees the same Vds as M1; icg = I1/10
+XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XRr xr vss vss sky130_fd_pr__res_high_po w=1.41 l=10.501
+
+* replica node bypass, 5 pF
+* the pfet sources of icg carry supply ripple that rises with frequency
+XCr1 icg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCr2 icg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCr3 icg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+* gate feed and bypass, 10 kohm and 10 pF
+XRg icg g vss sky130_fd_pr__res_high_po w=0.69 l=20.086
+XCg1 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCg2 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCg3 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCg4 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCg5 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCg6 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+* cascode gate bypass, 5 pF
+XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+.ends cg_stage

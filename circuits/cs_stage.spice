@@ -1,0 +1,40 @@
+* Common-source noise-cancelling stage
+
+.subckt cs_stage x cs_out ics vcas vdd vss
+
+* coupling from x, bottom plates on the gate side
+XCc1 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCc2 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCc3 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+Xwire g2 vss wire_loads_cs_gate
+
+* input device, 8 mA at 31 uA/um
+* gm2 near 67 mS; its channel noise is the largest term of the noise figure
+XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.15 nf=26 ad=37.7 as=40.6 pd=268 ps=288
+
+* cascode with its own gate level, since the source of M2 is at ground
+XM2C cs_out vcas d2 vss sky130_fd_pr__nfet_01v8 w=260 l=0.3 nf=26 ad=37.7 as=40.6 pd=268 ps=288
+
+* replica, one finger of each over nothing; ics = I2/26
+XM2R d2r ics vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XM2RC ics vcas d2r vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* replica node bypass, 5 pF
+XCr1 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCr2 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCr3 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+* gate feed, 20 kohm
+* the coupling capacitor then ties the gate to x from 1.6 MHz up, where the replica ripple is largest
+XRg ics g2 vss sky130_fd_pr__res_high_po w=0.69 l=41.286
+
+* cascode gate bypass, 10 pF
+* Cgd of M2C carries the whole cs_out ripple onto vcas, which a 2 pF filter capacitor alone passes at -28 dB
+XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCv4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCv5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCv6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+.ends cs_stage
