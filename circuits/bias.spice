@@ -69,7 +69,8 @@ XMS3 vdd start gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 XMS4 vdd start cas_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS7 cas_p start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Source icg, 15 units of 12.5 uA
+* Source icg, 9 units of 12.5 uA
+* One unit for each finger of the CG replica scaled by I1/10.
 * The CG replica holds icg near 1.3 to 1.4 V, so at 1.71 V and 85 C this pair keeps
 * only about 0.3 V and its cascode leaves saturation first.
 XMPcg1 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -81,12 +82,6 @@ XMPcg6 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=
 XMPcg7 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcg8 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcg9 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMPcg10 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMPcg11 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMPcg12 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMPcg13 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMPcg14 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMPcg15 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcgC1 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; Vsd 0.31 V at tt, 0.14 V at slow_hot
 XMPcgC2 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPcgC3 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -96,14 +91,8 @@ XMPcgC6 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=
 XMPcgC7 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPcgC8 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPcgC9 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMPcgC10 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMPcgC11 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMPcgC12 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMPcgC13 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMPcgC14 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMPcgC15 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* Source ics, 22 units of 12.5 uA
+* Source ics, 25 units of 12.5 uA
 XMPcs1 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcs2 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcs3 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -126,6 +115,9 @@ XMPcs19 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as
 XMPcs20 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcs21 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcs22 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMPcs23 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMPcs24 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMPcs25 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcsC1 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPcsC2 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPcsC3 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -148,27 +140,43 @@ XMPcsC19 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as
 XMPcsC20 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPcsC21 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPcsC22 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMPcsC23 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMPcsC24 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMPcsC25 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * Set and filter vcas_cg
+* Four units charge the cascode bypass in the stages (about 7 pF) within 0.2 us,
+* and the bypass there does the filtering, so the series resistor is only 10 kohm.
 XMPvcg1 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPvcg2 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMPvcg3 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMPvcg4 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPvcgC1 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPvcgC2 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMNcg level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 25 uA/um, near the cascode density
-XRcg source_cg vss vss sky130_fd_pr__res_high_po w=1.41 l=79.87 ; level moves 25 mV per kohm
-XClcg level_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; takes the vdd coupling of the pfet drains
-XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.35 l=213.79 ; 200 kohm
-XCfcg vcas_cg vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 400 kHz with Rfcg
+XMPvcgC3 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMPvcgC4 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMNcg1 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNcg2 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRcg source_cg vss vss sky130_fd_pr__res_high_po w=1.41 l=39.331 ; 9.35 kohm, 50 mV per kohm
+XClcg level_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.69 l=20.086 ; 10 kohm
+XCfcg vcas_cg vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Set and filter vcas_cs
+* Set for V(d2) near 0.3 V at tt, so M2 keeps 0.1 V above vdsat at 1.71 V and 85 C.
 XMPvcs1 mid_vcs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPvcs2 mid_vcs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMPvcs3 mid_vcs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMPvcs4 mid_vcs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPvcsC1 level_cs cas_p mid_vcs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPvcsC2 level_cs cas_p mid_vcs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMNcs level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRcs source_cs vss vss sky130_fd_pr__res_high_po w=1.41 l=33.48 ; level moves 25 mV per kohm
+XMPvcsC3 level_cs cas_p mid_vcs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMPvcsC4 level_cs cas_p mid_vcs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMNcs1 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNcs2 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRcs source_cs vss vss sky130_fd_pr__res_high_po w=1.41 l=24.808 ; 6 kohm, 50 mV per kohm
 XClcs level_cs vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRfcs level_cs vcas_cs vss sky130_fd_pr__res_high_po w=0.35 l=213.79
+XRfcs level_cs vcas_cs vss sky130_fd_pr__res_high_po w=0.69 l=20.086 ; 10 kohm
 XCfcs vcas_cs vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Set vfg
@@ -182,10 +190,9 @@ XMPvfgC1 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7
 XMPvfgC2 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPvfgC3 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPvfgC4 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMNfg level_fg level_fg source_fg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 33 uA/um, follower 33 uA/um
+XMNfg level_fg level_fg source_fg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 33 uA/um, the density of a follower unit
 XRfg source_fg vss vss sky130_fd_pr__res_high_po w=1.41 l=27.84
-XClfg level_fg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRffg level_fg vfg vss sky130_fd_pr__res_high_po w=0.35 l=213.79
+XRffg level_fg vfg vss sky130_fd_pr__res_high_po w=0.69 l=104.89
 XCffg vfg vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Set vsf

@@ -28,13 +28,10 @@ XCr3 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 * the coupling capacitor then ties the gate to x from 1.6 MHz up, where the replica ripple is largest
 XRg ics g2 vss sky130_fd_pr__res_high_po w=0.69 l=41.286
 
-* cascode gate bypass, 10 pF
-* Cgd of M2C carries the whole cs_out ripple onto vcas, which a 2 pF filter capacitor alone passes at -28 dB
+* cascode gate bypass, 5 pF
+* Cgd of M2C carries the whole cs_out ripple onto vcas, which the 2 pF filter capacitor alone passes at -28 dB
 XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-XCv4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-XCv5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-XCv6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
 .ends cs_stage

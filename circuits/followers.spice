@@ -8,7 +8,7 @@ XRgp gate_p vfg vss sky130_fd_pr__res_high_po w=0.69 l=41.29 ; 20 kohm
 Xwirep gate_p vss wire_loads_follower_gate
 
 * Drive outp
-XMFp1 vdd gate_p outp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 13 units, 33 uA/um, gm/Id 9.1, gmb/gm 0.11, 1/(gm+gmb) 38 ohm at tt
+XMFp1 vdd gate_p outp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 13 units, 33 uA/um, gm/Id 9.1, gmb/gm 0.11, 1/(gm+gmb) 37 ohm at tt
 XMFp2 vdd gate_p outp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMFp3 vdd gate_p outp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMFp4 vdd gate_p outp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

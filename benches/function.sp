@@ -1,0 +1,45 @@
+SENBAL power-up function bench
+.include ../circuits/wire_loads.spice
+.include ../circuits/senbal_core.spice
+.include ../circuits/senbal.spice
+.include env.spice
+
+* Place the device under test
+xdut rfin outp outn range vdd_pin 0 senbal
+vidd vdd_rail vdd_pin dc 0
+
+* Place the surroundings
+* The tone is -40 dBm available from 50 ohm (6.32 mV peak EMF).
+xsource rfin rf_source tone1=6.325m freq1=1g
+xrail vdd_rail supply_rail start=0 ramp=100n
+xrange range vdd_rail range_tie high=1
+xaggressor vdd_rail aggressor
+xloadp outp vdd_rail mixer_load
+xloadn outn vdd_rail mixer_load
+
+.save v(outp) v(outn) v(xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Power up and keep the last 400 ns on a uniform step
+tran 5p 1u 600n 5p
+linearize v(outp) v(outn) v(xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
+let vod = v(outp) - v(outn)
+let vemf = v(xsource.emf)
+let vdd = v(vdd_pin)
+let idd = i(vidd)
+wrdata function.txt vod vemf vdd idd
+
+* Print the drift between the last two 200 ns spans
+let half = floor(length(vemf)/2)
+let last = length(vemf) - 1
+let vx_drift = (mean(v(xdut.x)[half,last]) - mean(v(xdut.x)[0,half-1]))*1000
+let idd_drift = (mean(idd[half,last]) - mean(idd[0,half-1]))*1e6
+echo "vx_drift_mv = $&vx_drift"
+echo "idd_drift_ua = $&idd_drift"
+.endc
+
+.end

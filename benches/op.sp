@@ -1,0 +1,60 @@
+SENBAL operating-point table
+.include ../circuits/wire_loads.spice
+.include ../circuits/senbal_core.spice
+.include ../circuits/senbal.spice
+.include env.spice
+
+.param range_high=1
+
+* Device under test
+xdut rfin outp outn range vdd_rail 0 senbal
+
+* Surroundings
+xsource rfin rf_source
+xrail vdd_rail supply_rail
+xrange range vdd_rail range_tie high={range_high}
+xaggressor vdd_rail aggressor
+xloadp outp vdd_rail mixer_load
+xloadn outn vdd_rail mixer_load
+
+.control
+set num_threads=1
+op
+
+* Print small-signal parameters of the main devices
+foreach device xcore.xcg.xm1 xcore.xcg.xm1c xcore.xcs.xm2 xcore.xcs.xm2c FOLLOWERS
+  let id = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]*1e3
+  let gm = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[gm]*1e3
+  let gmb = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[gmbs]*1e3
+  let gds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[gds]*1e3
+  let cgg = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[cgg]*1e15
+  let margin = (@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  set name = $device
+  echo "op_{$name}_id_ma = $&id"
+  echo "op_{$name}_gm_ms = $&gm"
+  echo "op_{$name}_gmb_ms = $&gmb"
+  echo "op_{$name}_gds_ms = $&gds"
+  echo "op_{$name}_cgg_ff = $&cgg"
+  echo "op_{$name}_vds_margin_mv = $&margin"
+end
+
+* Print the mixer switches
+foreach load xloadp xloadn
+  foreach switch xswitch1 xswitch2 xswitch3 xswitch4
+    let overdrive = (@m.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[vgs] - @m.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[vth])*1e3
+    let ron = 1/@m.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[gds]
+    echo "op_{$load}_{$switch}_overdrive_mv = $&overdrive"
+    echo "op_{$load}_{$switch}_ron_ohm = $&ron"
+  end
+end
+
+* Print the nodes
+echo "op_x_v = $&v(xdut.x)"
+echo "op_cg_out_v = $&v(xdut.cg_out)"
+echo "op_cs_out_v = $&v(xdut.cs_out)"
+echo "op_outp_v = $&v(outp)"
+echo "op_outn_v = $&v(outn)"
+echo "op_supply_ma = $&@xrail.vsupply[i]"
+.endc
+
+.end

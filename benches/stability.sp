@@ -1,0 +1,78 @@
+SENBAL stability bench
+.include ../circuits/wire_loads.spice
+.include ../circuits/senbal_core.spice
+.include ../circuits/senbal.spice
+.include env.spice
+
+.param range_high=1
+
+* Place the device under test
+xdut rfin outp outn range vdd_rail 0 senbal
+
+* Place the surroundings
+xrail vdd_rail supply_rail
+xrange range vdd_rail range_tie high={range_high}
+xaggressor vdd_rail aggressor
+xloadp outp vdd_rail mixer_load
+xloadn outn vdd_rail mixer_load
+
+* Add the three ports
+* An ngspice port keeps its 50 ohm as a DC path, so the outputs are blocked to hold the follower bias.
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 portp 0 dc 0 ac 1 portnum 2 z0 50
+vport3 portn 0 dc 0 ac 1 portnum 3 z0 50
+cblockp outp portp 1
+cblockn outn portn 1
+
+* Every vector is saved, because .save drops the S-parameter vectors.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Name the follower units
+set follower_units = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 )
+
+foreach high 1 0
+
+  * Set the range pin
+  if $high = 1
+    set range = high
+  else
+    set range = low
+  end
+  alterparam range_high=$high
+  reset
+
+  * Print the follower operating point
+  op
+  let follower_p = 0
+  let follower_n = 0
+  foreach unit $follower_units
+    let follower_p = follower_p + @m.xdut.xfollowers.xmfp{$unit}.msky130_fd_pr__nfet_01v8[id]*1000
+    let follower_n = follower_n + @m.xdut.xfollowers.xmfn{$unit}.msky130_fd_pr__nfet_01v8[id]*1000
+  end
+  let outp_dc = v(outp)
+  let outn_dc = v(outn)
+  echo "follower_p_{$range}_ma = $&follower_p"
+  echo "follower_n_{$range}_ma = $&follower_n"
+  echo "outp_dc_{$range}_v = $&outp_dc"
+  echo "outn_dc_{$range}_v = $&outn_dc"
+
+  * Sweep and write the three-port
+  sp dec 100 1meg 10g
+  let s11 = s_1_1
+  let s12 = s_1_2
+  let s13 = s_1_3
+  let s21 = s_2_1
+  let s22 = s_2_2
+  let s23 = s_2_3
+  let s31 = s_3_1
+  let s32 = s_3_2
+  let s33 = s_3_3
+  wrdata stability_{$range}.txt s11 s12 s13 s21 s22 s23 s31 s32 s33
+  destroy all
+end
+.endc
+
+.end

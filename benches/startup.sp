@@ -1,0 +1,33 @@
+SENBAL start-up bench
+.include ../circuits/wire_loads.spice
+.include ../circuits/senbal_core.spice
+.include ../circuits/senbal.spice
+.include env.spice
+
+* Place the device under test
+xdut rfin outp outn range vdd_rail 0 senbal
+
+* Place the surroundings
+xsource rfin rf_source
+xrail vdd_rail supply_rail start=0 ramp=10u
+xrange range vdd_rail range_tie high=1
+xaggressor vdd_rail aggressor
+xloadp outp vdd_rail mixer_load
+xloadn outn vdd_rail mixer_load
+
+.save v(vdd_rail) v(xdut.x)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Ramp the supply and write the CG source node
+tran 1n 30u
+linearize v(vdd_rail) v(xdut.x)
+let vdd = v(vdd_rail)
+let vx = v(xdut.x)
+wrdata startup.txt vdd vx
+.endc
+
+.end
