@@ -18,9 +18,10 @@ resr esr 0 0.1
 .ends supply_rail
 
 * Tie the range pin
-.subckt range_tie range vdd_rail params: high=1
-rhigh range vdd_rail {high ? 1 : 1e12}
-rlow range 0 {high ? 1e12 : 1}
+* With open=1 the pin is left open but for 1 Gohm of leakage to ground.
+.subckt range_tie range vdd_rail params: high=1 open=0
+rhigh range vdd_rail {open ? 1e12 : (high ? 1 : 1e12)}
+rlow range 0 {open ? 1e9 : (high ? 1e12 : 1)}
 .ends range_tie
 
 * Switch the inverter chain

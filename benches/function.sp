@@ -4,6 +4,8 @@ SENBAL power-up function bench
 .include ../circuits/senbal.spice
 .include env.spice
 
+.param range_open=0
+
 * Place the device under test
 xdut rfin outp outn range vdd_pin 0 senbal
 vidd vdd_rail vdd_pin dc 0
@@ -12,7 +14,7 @@ vidd vdd_rail vdd_pin dc 0
 * The tone is -40 dBm available from 50 ohm (6.32 mV peak EMF).
 xsource rfin rf_source tone1=6.325m freq1=1g
 xrail vdd_rail supply_rail start=0 ramp=100n
-xrange range vdd_rail range_tie high=1
+xrange range vdd_rail range_tie high=1 open={range_open}
 xaggressor vdd_rail aggressor
 xloadp outp vdd_rail mixer_load
 xloadn outn vdd_rail mixer_load
@@ -25,7 +27,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Power up and keep the last 400 ns on a uniform step
-tran 5p 1u 600n 5p
+* The run lasts 2.5 us because the bias settles in about 2 us at slow_cold after a 100 ns ramp.
+tran 10p 2.5u 2.1u 10p
 linearize v(outp) v(outn) v(xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
 let vod = v(outp) - v(outn)
 let vemf = v(xsource.emf)

@@ -22,20 +22,26 @@ set num_threads=1
 op
 
 * Print small-signal parameters of the main devices
-foreach device xcore.xcg.xm1 xcore.xcg.xm1c xcore.xcs.xm2 xcore.xcs.xm2c FOLLOWERS
+* The follower and sink entries are one unit of the 13 and 29 in each path.
+set devices = ( xcore.xcg.xm1 xcore.xcg.xm1c xcore.xcs.xm2 xcore.xcs.xm2c xfollowers.xmfp1 xfollowers.xmfn1 xfollowers.xmsp1 )
+set labels = ( m1 m1c m2 m2c follower_p follower_n sink_p )
+let index = 1
+repeat 7
+  set device = $devices[$&index]
+  set label = $labels[$&index]
   let id = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]*1e3
   let gm = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[gm]*1e3
   let gmb = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[gmbs]*1e3
   let gds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[gds]*1e3
   let cgg = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[cgg]*1e15
   let margin = (@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-  set name = $device
-  echo "op_{$name}_id_ma = $&id"
-  echo "op_{$name}_gm_ms = $&gm"
-  echo "op_{$name}_gmb_ms = $&gmb"
-  echo "op_{$name}_gds_ms = $&gds"
-  echo "op_{$name}_cgg_ff = $&cgg"
-  echo "op_{$name}_vds_margin_mv = $&margin"
+  echo "op_{$label}_id_ma = $&id"
+  echo "op_{$label}_gm_ms = $&gm"
+  echo "op_{$label}_gmb_ms = $&gmb"
+  echo "op_{$label}_gds_ms = $&gds"
+  echo "op_{$label}_cgg_ff = $&cgg"
+  echo "op_{$label}_vds_margin_mv = $&margin"
+  let index = index + 1
 end
 
 * Print the mixer switches
@@ -54,7 +60,8 @@ echo "op_cg_out_v = $&v(xdut.cg_out)"
 echo "op_cs_out_v = $&v(xdut.cs_out)"
 echo "op_outp_v = $&v(outp)"
 echo "op_outn_v = $&v(outn)"
-echo "op_supply_ma = $&@xrail.vsupply[i]"
+let supply = -@v.xrail.vsupply[i]*1e3
+echo "op_supply_ma = $&supply"
 .endc
 
 .end

@@ -18,11 +18,13 @@ xloadn outn vdd_rail mixer_load
 
 * Add the three ports
 * An ngspice port keeps its 50 ohm as a DC path, so the outputs are blocked to hold the follower bias.
+* The blocks are 1 nF, because the operating point is found by the transient fallback of ngspice,
+* which leaves a 1 F block uncharged and the followers at 6.9 mA.
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 portp 0 dc 0 ac 1 portnum 2 z0 50
 vport3 portn 0 dc 0 ac 1 portnum 3 z0 50
-cblockp outp portp 1
-cblockn outn portn 1
+cblockp outp portp 1n
+cblockn outn portn 1n
 
 * Every vector is saved, because .save drops the S-parameter vectors.
 .control

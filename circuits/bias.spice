@@ -174,7 +174,7 @@ XMPvcsC3 level_cs cas_p mid_vcs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7
 XMPvcsC4 level_cs cas_p mid_vcs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMNcs1 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNcs2 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRcs source_cs vss vss sky130_fd_pr__res_high_po w=1.41 l=24.808 ; 6 kohm, 50 mV per kohm
+XRcs source_cs vss vss sky130_fd_pr__res_high_po w=1.41 l=22.207 ; 5.4 kohm, 50 mV per kohm
 XClcs level_cs vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XRfcs level_cs vcas_cs vss sky130_fd_pr__res_high_po w=0.69 l=20.086 ; 10 kohm
 XCfcs vcas_cs vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -1,0 +1,45 @@
+# SENBAL
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: function review test pytest signoff lock clean
+
+# Run the whole circuit at typical, high range
+function:
+	$(SIGNOFF) sim signoff/senbal.toml function --corner tt
+
+# Run the design-review records: the operating-point table at every corner,
+# and the whole circuit with the range pin left open
+review:
+	$(SIGNOFF) sim signoff/senbal.toml op --corner tt,slow_hot,slow_cold,fast_cold --out build/review/op
+	$(SIGNOFF) sim signoff/senbal.toml function --corner tt,slow_cold --at range_open=1 --out build/review/range_open
+
+# Run the unit tests, then every sign-off configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			*) echo "make: $$config ended with '$$verdict'"; status=1 ;; \
+		esac; \
+	done; \
+	echo "make: open items in signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+# Refresh the copy of the locked limits
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

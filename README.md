@@ -1,0 +1,127 @@
+# SENBAL
+
+SENBAL is an inductorless wideband balun-LNA for the spectrum-sensing path of a
+cognitive-radio handset, built as hard IP on SKY130. It takes a single-ended
+50 ohm antenna port to a differential output that drives a passive mixer, from
+0.4 to 2.4 GHz. A common-gate stage matches the antenna, and a common-source
+stage of equal gain senses the same input node, so the channel noise and the
+distortion of the common-gate transistor leave as common mode while the signal
+adds in antiphase. A constant-gm bias holds the gains over process, supply and
+temperature, one static pin halves both loads for a low range about 6 dB
+below the high range, and source followers drive the mixer. SENBAL shares its
+1.8 V supply with the digital baseband.
+
+```
+                      vdd (1.71 to 1.89 V, shared with the digital baseband)
+                       |
+               load_switch (R1 433 ohm, R2 130 ohm, halved when range = 0) <-- range
+                  | cg_out                        | cs_out
+                  M1C (cascode, vcas_cg)          M2C (cascode, vcas_cs)
+ rfin --Cin--+--  M1 (CG, 1.1 mA)                 |
+             |    gate: replica icg, 10 pF        |
+             Rb 270 ohm                           |
+             +--Cc 5 pF-- M2 (CS, 8.1 mA) --------+
+                          gate: replica ics
+ cg_out --1 pF-- follower --> outp      cs_out --1 pF-- follower --> outn
+ bias: beta multiplier (K = 4) with start-up --> icg, ics, vcas_cg, vcas_cs, vfg, vsf
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and
+estimated wire loads), in the `signoff run` of these circuits at the four
+corners of the specification. None is from an extracted layout or the model
+yet. The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, high R and
+C), slow_cold (ss, 1.71 V, -40 C, high R and C) and fast_cold (ff, 1.89 V,
+-40 C, low R and C).
+
+| Row | Limit | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| Function gain, whole circuit from power-up | at least 10 dB | 13.38 dB | 13.25 dB | slow_hot | met |
+| S11, high range | at most -8 dB | -8.92 dB | -8.66 dB | fast_cold | met |
+| S11, low range | at most -8 dB | -9.04 dB | -8.59 dB | fast_cold | met |
+| Gain from EMF to differential output, high range | at least 10 dB | 9.88 dB | 8.18 dB | slow_hot | missed |
+| Range step at 1 GHz | 4.5 to 7.5 dB | 4.82 dB | 3.98 dB | slow_hot | missed |
+| Noise figure, high range | at most 5 dB | 4.78 dB | 5.91 dB | slow_hot | missed |
+| Noise figure at 1 GHz (stretch) | at most 3.5 dB | 4.16 dB | | tt only | missed |
+| IIP3, low range | at least -6 dBm | 1.92 dBm | -0.91 dBm | fast_cold | met |
+| IIP3, high range (stretch) | at least -8 dBm | -1.85 dBm | -6.96 dBm | slow_hot | met |
+| Supply to differential output, 1 MHz to 1 GHz | at most -25 dB | -25.3 dB | -20.5 dB | slow_hot | missed |
+| The same over 20 mismatch samples | at most -25 dB | | -16.3 dB | tt sample 15 | missed |
+| Output phase error at 2.4 GHz, untrimmed | at most 10 deg | 5.0 deg | 6.86 deg | slow_cold | met |
+| Power, high range | at most 30 mW | 27.5 mW | | tt only | met |
+| Rollett K, 1 MHz to 10 GHz | at least 1 | 592 | 457 | fast_cold | met |
+| Start-up settling | at most 5 us | 0.35 us | 2.00 us | slow_cold | met |
+| Model gain against transistors | at most 1 dB | | | | not built |
+
+The missed rows and the parts not yet built are listed in `signoff/pending`
+with their best figures.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | input | single-ended 50 ohm RF input, DC-blocked on chip (15.1 pF) |
+| outp, outn | output | differential output to the mixer, outp from the common-gate path, DC 0.3 to 0.5 V |
+| range | input | static CMOS level; 1 or open gives the high range, 0 the low range |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+SENBAL has no pad, ESD protection or power-down mode.
+
+## Using the project
+
+The project needs the sign-off command `signoff`, ngspice 45, the SKY130 PDK
+under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`
+(numpy, scipy, scikit-rf, pytest). Only a `signoff run` that ends in
+`SIGNOFF PASS` is signed off. Every item that is not met yet stands in
+`signoff/pending` with its reason and best figure, and a run that ends in
+`SIGNOFF OPEN` has failed only on those items.
+
+| Command | What it does |
+|---|---|
+| `make function` | runs the whole circuit from power-up at tt and prints the gain and power |
+| `make review` | runs the operating-point table at every corner and the whole circuit with the range pin open |
+| `make test` | runs the pytest cases of the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `signoff sim signoff/senbal.toml BENCH --corner tt` | runs one bench at one corner while you design |
+
+`make test` is the test command, and `.ci/run` installs what it needs and
+calls it.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, the core and top-level assemblies, and the wire-load estimates |
+| `benches/` | the ngspice benches and the bench surroundings in `env.spice` |
+| `measure/` | the Python measurement code that the benches run as their post script |
+| `tests/` | pytest cases of the measurement code; records that the project writes are in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `doc/` | the design review and one note for each design failure |
+
+## Benches
+
+Every bench drives rfin from a 50 ohm port, feeds vdd through a shared rail
+(0.2 ohm and 1 nH to a 1 nF decoupling capacitor with 0.1 ohm ESR) on which a
+sky130_fd_sc_hd inverter chain (inv_2 to inv_16 into 2 pF) switches at
+100 MHz, and loads each output with four on-state nfet_01v8 mixer switches
+(W 8 um, L 0.15 um) on 100 fF each.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| op | operating point | gm, gmb, gds, Cgg and Vds margin of M1, M1C, M2, M2C and one follower and sink unit; overdrive and on-resistance of every mixer switch |
+| sparam | .ac, 10 MHz to 3 GHz, both ranges | S11, gain from source EMF to the differential output, range step, output phase error, gains of each path |
+| noise | .noise, high range, source at 290 K | noise figure over the band and at 1 GHz |
+| iip3 | two-tone transient at 1.00 and 1.05 GHz, two levels per range | IIP3 from the product at 0.95 GHz, IM3 slope, tones-off floor |
+| psrr | .ac on the supply, both ranges | gain from the vdd pin to the differential output, ripple at cg_out, cs_out and x |
+| stability | three-port .sp with DC-blocked output ports, both ranges, to 10 GHz | smallest Rollett K and largest abs(delta) of the single-ended to differential two-port |
+| startup | 10 us supply ramp, 30 us | settling time of the common-gate current |
+| function | whole circuit from a 100 ns supply ramp, -40 dBm tone at 1 GHz, 2.5 us | gain and power over the last 200 ns |
+
+The noise of a clocked circuit is not simulated, because ngspice devices are
+silent in a transient. The noise figure comes from .noise alone.
+
+## What is not built yet
+
+The core layout, the Verilog-A model and its agreement row, the planted
+faults, the runs at the crossings of the corner ranges and the datasheet are
+not built yet. They stand in `signoff/pending`, with every row not yet met.
