@@ -71,4 +71,4 @@ extracted layout yet.
      - One vcas could not keep both cascodes saturated at 1.71 V and 85 C, because the source of M1 sits at 0.3 to 0.4 V and that of M2 at ground.
      - serious
      - The bias gives the CS cascode its own lower level, vcas_cs, set by a diode on 5.4 kohm from four 12.5 uA units.
-     - op bench, schematic: at slow_hot M2 keeps 121 mV and M2C 39 mV above vdsat, M1 124 mV and M1C 465 mV. M2C is still too close to triode at slow_hot (range step, psrr and noise rows). Open.
+     - op bench, schematic: at slow_hot M2 keeps 121 mV and M2C 39 mV above vdsat, M1 124 mV and M1C 465 mV. The case is kept as the rows headroom_m1, headroom_m1c, headroom_m2 and headroom_m2c (at least 50 mV at every corner) of the project's configuration. M2C misses at slow_hot, which also costs the range step, psrr and noise rows there. Open.

@@ -53,6 +53,8 @@ C), slow_cold (ss, 1.71 V, -40 C, high R and C) and fast_cold (ff, 1.89 V,
 | Rollett K, 1 MHz to 10 GHz | at least 1 | 592 | 457 | fast_cold | met |
 | Start-up settling | at most 5 us | 0.35 us | 2.00 us | slow_cold | met |
 | Model gain against transistors | at most 1 dB | | | | not built |
+| Vds less vdsat of M1, M1C, M2 (project row) | at least 50 mV | 129, 674, 115 mV | 117, 465, 110 mV | slow_cold, slow_hot, fast_cold | met |
+| Vds less vdsat of M2C (project row) | at least 50 mV | 306 mV | 39 mV | slow_hot | missed |
 
 The missed rows and the parts not yet built are listed in `signoff/pending`
 with their best figures.
