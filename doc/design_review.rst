@@ -56,7 +56,7 @@ extracted layout yet.
      - An open range pin came up in the low range, because the gate capacitance charged the filter capacitor to vss.
      - moderate
      - The filter capacitor returns to vdd, and a weak pfet (W 0.42 um, L 8 um) pulls the node up.
-     - function bench with the pin to vss through 1 Gohm (make review), schematic: 13.28 dB at tt and 14.02 dB at slow_cold, equal to the driven high range in the same runs.
+     - function bench with the pin to vss through 1 Gohm (make review), schematic: 13.38 dB at tt and 14.03 dB at slow_cold, equal to the driven high range of the sign-off run (13.38 and 14.03 dB).
    * - R8
      - The upper IM3 product at 1.10 GHz lies on the comb of the 100 MHz aggressor, so IIP3 could read 4 dB wrong.
      - moderate
@@ -66,7 +66,7 @@ extracted layout yet.
      - An ngspice port keeps its 50 ohm at DC, which biased the followers at six to seven times their current in the stability bench.
      - moderate
      - Each output port is DC-blocked in the stability bench by 1 nF, which the transient fallback of the operating point charges (a 1 F block was not).
-     - stability and sparam benches at tt, schematic: follower current 2.6354 and 2.6355 mA, output DC 0.391 V in both. K is 619 at tt; the corners are in the README.
+     - stability and sparam benches at tt, schematic: follower current 2.6354 and 2.6355 mA, output DC 0.391 V in both. K is at least 469 and abs(delta) at most 0.91 from 1 MHz to 10 GHz at every corner.
    * - C1
      - One vcas could not keep both cascodes saturated at 1.71 V and 85 C, because the source of M1 sits at 0.3 to 0.4 V and that of M2 at ground.
      - serious

@@ -29,8 +29,8 @@ below the high range, and source followers drive the mixer. SENBAL shares its
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and
-estimated wire loads), in the `signoff run` of these circuits at the four
-corners of the specification. None is from an extracted layout or the model
+estimated wire loads), in the `signoff run` that `.ci/run` made of these
+circuits at the four corners of the specification (verdict SIGNOFF OPEN). None is from an extracted layout or the model
 yet. The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, high R and
 C), slow_cold (ss, 1.71 V, -40 C, high R and C) and fast_cold (ff, 1.89 V,
 -40 C, low R and C).
@@ -50,7 +50,7 @@ C), slow_cold (ss, 1.71 V, -40 C, high R and C) and fast_cold (ff, 1.89 V,
 | The same over 20 mismatch samples | at most -25 dB | | -16.3 dB | tt sample 15 | missed |
 | Output phase error at 2.4 GHz, untrimmed | at most 10 deg | 5.0 deg | 6.86 deg | slow_cold | met |
 | Power, high range | at most 30 mW | 27.5 mW | | tt only | met |
-| Rollett K, 1 MHz to 10 GHz | at least 1 | 592 | 457 | fast_cold | met |
+| Rollett K, 1 MHz to 10 GHz (largest abs(delta) 0.91) | at least 1 | 619 | 469 | fast_cold | met |
 | Start-up settling | at most 5 us | 0.35 us | 2.00 us | slow_cold | met |
 | Model gain against transistors | at most 1 dB | | | | not built |
 | Vds less vdsat of M1, M1C, M2 (project row) | at least 50 mV | 129, 674, 115 mV | 117, 465, 110 mV | slow_cold, slow_hot, fast_cold | met |
