@@ -70,9 +70,8 @@ XMS4 vdd start cas_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 XMS7 cas_p start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Source icg, 9 units of 12.5 uA
-* One unit for each finger of the CG replica scaled by I1/10.
-* The CG replica holds icg near 1.3 to 1.4 V, so at 1.71 V and 85 C this pair keeps
-* only about 0.3 V and its cascode leaves saturation first.
+* Nine units give I1/10 to the CG replica, so I1 is near 1.13 mA at tt.
+* The replica holds icg near 1.15 V, which leaves this pair about 0.5 V at 1.71 V.
 XMPcg1 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcg2 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcg3 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -93,6 +92,7 @@ XMPcgC8 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=
 XMPcgC9 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * Source ics, 25 units of 12.5 uA
+* They give I2/26 to the CS replica, so I2 is near 8.1 mA at tt.
 XMPcs1 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcs2 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPcs3 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -163,7 +163,7 @@ XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.69 l=20.086 ; 10 kohm
 XCfcg vcas_cg vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Set and filter vcas_cs
-* Set for V(d2) near 0.3 V at tt, so M2 keeps 0.1 V above vdsat at 1.71 V and 85 C.
+* Set so M2 keeps about 0.11 V above vdsat at every corner; M2C takes what cs_out leaves.
 XMPvcs1 mid_vcs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPvcs2 mid_vcs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPvcs3 mid_vcs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58

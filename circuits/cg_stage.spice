@@ -3,7 +3,7 @@
 .subckt cg_stage rfin x cg_out icg vcas vdd vss
 
 * input DC block, bottom plates on rfin
-* 15.1 pF holds S11 near -11 dB at 0.4 GHz; larger costs bottom-plate capacitance at 2.4 GHz
+* 15.1 pF holds S11 near -10 dB at 0.4 GHz; more costs bottom-plate capacitance at 2.4 GHz
 XCin1 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCin2 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCin3 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
