@@ -145,7 +145,7 @@ XMPcsC24 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as
 XMPcsC25 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * Set and filter vcas_cg
-* Four units charge the cascode bypass in the stages (about 7 pF) within 0.2 us,
+* Four units charge the cascode bypass in the stages (about 7 pF) in about 0.2 us (C V / I),
 * and the bypass there does the filtering, so the series resistor is only 10 kohm.
 XMPvcg1 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMPvcg2 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58

@@ -61,7 +61,7 @@ extracted layout yet.
      - The upper IM3 product at 1.10 GHz lies on the comb of the 100 MHz aggressor, so IIP3 could read 4 dB wrong.
      - moderate
      - IM3 is read at 0.95 GHz, and the tones-off floor is printed. The rail ripple also mixes the 1.05 GHz tone onto 0.95 GHz, so the tone levels were raised (-24 and -30 dBm high range, -20 and -26 dBm low range).
-     - The pytest case with a 100 MHz comb returns the IIP3 within 0.002 dB. iip3 bench, schematic: the low-range row is met at every corner (worst -0.91 dBm at fast_cold). The sideband error against a run with the aggressor stopped was 0.27 and 0.23 dB at tt. An exact separation is not built.
+     - The pytest case with a 100 MHz comb passes its 0.2 dB bound, and the same case shows the 1.10 GHz product more than 1 dB wrong. iip3 bench, schematic: the low-range row is met at every corner (worst -0.91 dBm at fast_cold). The sideband error, taken at tt on an earlier draft of these circuits against an iip3 run with the aggressor stopped, was 0.27 dB (high) and 0.23 dB (low). An exact separation is not built.
    * - R9
      - An ngspice port keeps its 50 ohm at DC, which biased the followers at six to seven times their current in the stability bench.
      - moderate

@@ -1,7 +1,7 @@
 Starved common-gate replica
 ===========================
 
-The first full-circuit run at tt gave a supply gain of -12.6 dB and an input
+The first full-circuit runs at tt (signoff sim of the psrr and sparam benches, schematic) gave a supply gain of -12.6 dB and an input
 current of 1.7 mA. The bias sourced 187.5 uA into icg, but the common-gate
 replica (one 10 um finger of M1 over 10 Rb) is sized for I1/10, about 110 uA.
 The replica cascode then lost its drain voltage, icg rose to 1.66 V and the

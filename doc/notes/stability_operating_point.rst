@@ -1,7 +1,7 @@
 Stability bench at the wrong operating point
 ============================================
 
-In the first sign-off run the stability bench printed a follower current of
+In the first sign-off run (schematic) the stability bench printed a follower current of
 6.88 mA and an output level of 0.27 V at tt, against 2.64 mA and 0.39 V in the
 sparam bench. Under the HSPICE compatibility mode that the sign-off selects,
 gmin and source stepping both fail on the full circuit, and ngspice finds the
