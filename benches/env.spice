@@ -25,8 +25,8 @@ rlow range 0 {open ? 1e9 : (high ? 1e12 : 1)}
 .ends range_tie
 
 * Switch the inverter chain
-.subckt aggressor vdd_rail
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+.subckt aggressor vdd_rail params: delay=1n
+vclock clock_source 0 pulse(0 {vdd} {delay} 100p 100p 4.9n 10n)
 rclock clock_source clock 100
 xinv2 clock 0 0 vdd_rail vdd_rail stage1 sky130_fd_sc_hd__inv_2
 xinv4 stage1 0 0 vdd_rail vdd_rail stage2 sky130_fd_sc_hd__inv_4
@@ -46,3 +46,15 @@ xcap2 far2 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 xcap3 far3 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 xcap4 far4 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 .ends mixer_load
+
+* Surround the device under test
+.subckt surroundings source outp outn range vdd_rail
++ params: source_acmag=0 tone1=0 tone2=0 freq1=1g freq2=1.05g
++ rail_acmag=0 rail_start={vdd} rail_ramp=1n range_high=1 range_open=0 clock_delay=1n
+xsource source rf_source acmag={source_acmag} tone1={tone1} tone2={tone2} freq1={freq1} freq2={freq2}
+xrail vdd_rail supply_rail acmag={rail_acmag} start={rail_start} ramp={rail_ramp}
+xrange range vdd_rail range_tie high={range_high} open={range_open}
+xaggressor vdd_rail aggressor delay={clock_delay}
+xloadp outp vdd_rail mixer_load
+xloadn outn vdd_rail mixer_load
+.ends surroundings

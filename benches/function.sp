@@ -12,14 +12,10 @@ vidd vdd_rail vdd_pin dc 0
 
 * Place the surroundings
 * The tone is -40 dBm available from 50 ohm (6.32 mV peak EMF).
-xsource rfin rf_source tone1=6.325m freq1=1g
-xrail vdd_rail supply_rail start=0 ramp=100n
-xrange range vdd_rail range_tie high=1 open={range_open}
-xaggressor vdd_rail aggressor
-xloadp outp vdd_rail mixer_load
-xloadn outn vdd_rail mixer_load
+xsurroundings rfin outp outn range vdd_rail surroundings tone1=6.325m freq1=1g
++ rail_start=0 rail_ramp=100n range_open={range_open}
 
-.save v(outp) v(outn) v(xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
+.save v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
 
 .control
 set num_threads=1
@@ -29,9 +25,9 @@ set wr_vecnames
 * Power up and keep the last 400 ns on a uniform step
 * The run lasts 2.5 us because the bias settles in about 2 us at slow_cold after a 100 ns ramp.
 tran 10p 2.5u 2.1u 10p
-linearize v(outp) v(outn) v(xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
+linearize v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
 let vod = v(outp) - v(outn)
-let vemf = v(xsource.emf)
+let vemf = v(xsurroundings.xsource.emf)
 let vdd = v(vdd_pin)
 let idd = i(vidd)
 wrdata function.txt vod vemf vdd idd

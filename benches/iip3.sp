@@ -10,14 +10,10 @@ SENBAL two-tone bench
 xdut rfin outp outn range vdd_rail 0 senbal
 
 * Place the surroundings
-xsource rfin rf_source tone1={tone} tone2={tone} freq1=1g freq2=1.05g
-xrail vdd_rail supply_rail
-xrange range vdd_rail range_tie high={range_high}
-xaggressor vdd_rail aggressor
-xloadp outp vdd_rail mixer_load
-xloadn outn vdd_rail mixer_load
+xsurroundings rfin outp outn range vdd_rail surroundings tone1={tone} tone2={tone} freq1=1g freq2=1.05g
++ range_high={range_high}
 
-.save v(outp) v(outn) v(xsource.emf)
+.save v(outp) v(outn) v(xsurroundings.xsource.emf)
 
 .control
 set num_threads=1
@@ -46,9 +42,9 @@ foreach high 1 0
     alterparam tone=$&amplitude
     reset
     tran 5p 120n 0 5p
-    linearize v(outp) v(outn) v(xsource.emf)
+    linearize v(outp) v(outn) v(xsurroundings.xsource.emf)
     let vod = v(outp) - v(outn)
-    let vemf = v(xsource.emf)
+    let vemf = v(xsurroundings.xsource.emf)
     wrdata iip3_{$range}_{$step}.txt vod vemf
     destroy all
   end
@@ -59,9 +55,9 @@ alterparam range_high=1
 alterparam tone=0
 reset
 tran 5p 120n 0 5p
-linearize v(outp) v(outn) v(xsource.emf)
+linearize v(outp) v(outn) v(xsurroundings.xsource.emf)
 let vod = v(outp) - v(outn)
-let vemf = v(xsource.emf)
+let vemf = v(xsurroundings.xsource.emf)
 wrdata iip3_off.txt vod vemf
 .endc
 

@@ -10,12 +10,7 @@ SENBAL operating-point table
 xdut rfin outp outn range vdd_rail 0 senbal
 
 * Surroundings
-xsource rfin rf_source
-xrail vdd_rail supply_rail
-xrange range vdd_rail range_tie high={range_high}
-xaggressor vdd_rail aggressor
-xloadp outp vdd_rail mixer_load
-xloadn outn vdd_rail mixer_load
+xsurroundings rfin outp outn range vdd_rail surroundings range_high={range_high}
 
 .control
 set num_threads=1
@@ -47,8 +42,8 @@ end
 * Print the mixer switches
 foreach load xloadp xloadn
   foreach switch xswitch1 xswitch2 xswitch3 xswitch4
-    let overdrive = (@m.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[vgs] - @m.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[vth])*1e3
-    let ron = 1/@m.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[gds]
+    let overdrive = (@m.xsurroundings.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[vgs] - @m.xsurroundings.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[vth])*1e3
+    let ron = 1/@m.xsurroundings.{$load}.{$switch}.msky130_fd_pr__nfet_01v8[gds]
     echo "op_{$load}_{$switch}_overdrive_mv = $&overdrive"
     echo "op_{$load}_{$switch}_ron_ohm = $&ron"
   end
@@ -60,7 +55,7 @@ echo "op_cg_out_v = $&v(xdut.cg_out)"
 echo "op_cs_out_v = $&v(xdut.cs_out)"
 echo "op_outp_v = $&v(outp)"
 echo "op_outn_v = $&v(outn)"
-let supply = -@v.xrail.vsupply[i]*1e3
+let supply = -@v.xsurroundings.xrail.vsupply[i]*1e3
 echo "op_supply_ma = $&supply"
 .endc
 

@@ -10,12 +10,7 @@ SENBAL supply rejection bench
 xdut rfin outp outn range vdd_rail 0 senbal
 
 * Place the surroundings
-xsource rfin rf_source
-xrail vdd_rail supply_rail acmag=1
-xrange range vdd_rail range_tie high={range_high}
-xaggressor vdd_rail aggressor
-xloadp outp vdd_rail mixer_load
-xloadn outn vdd_rail mixer_load
+xsurroundings rfin outp outn range vdd_rail surroundings rail_acmag=1 range_high={range_high}
 
 .save v(vdd_rail) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out) v(xdut.x)
 

@@ -10,12 +10,7 @@ SENBAL S-parameter bench
 xdut rfin outp outn range vdd_rail 0 senbal
 
 * Place the surroundings
-xsource rfin rf_source acmag=1
-xrail vdd_rail supply_rail
-xrange range vdd_rail range_tie high={range_high}
-xaggressor vdd_rail aggressor
-xloadp outp vdd_rail mixer_load
-xloadn outn vdd_rail mixer_load
+xsurroundings rfin outp outn range vdd_rail surroundings source_acmag=1 range_high={range_high}
 
 .save v(rfin) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out)
 

@@ -10,11 +10,8 @@ SENBAL stability bench
 xdut rfin outp outn range vdd_rail 0 senbal
 
 * Place the surroundings
-xrail vdd_rail supply_rail
-xrange range vdd_rail range_tie high={range_high}
-xaggressor vdd_rail aggressor
-xloadp outp vdd_rail mixer_load
-xloadn outn vdd_rail mixer_load
+* Port 1 drives rfin, so the bench source is left on a spare node.
+xsurroundings spare_source outp outn range vdd_rail surroundings range_high={range_high}
 
 * Add the three ports
 * An ngspice port keeps its 50 ohm as a DC path, so the outputs are blocked to hold the follower bias.

@@ -8,12 +8,7 @@ SENBAL start-up bench
 xdut rfin outp outn range vdd_rail 0 senbal
 
 * Place the surroundings
-xsource rfin rf_source
-xrail vdd_rail supply_rail start=0 ramp=10u
-xrange range vdd_rail range_tie high=1
-xaggressor vdd_rail aggressor
-xloadp outp vdd_rail mixer_load
-xloadn outn vdd_rail mixer_load
+xsurroundings rfin outp outn range vdd_rail surroundings rail_start=0 rail_ramp=10u
 
 .save v(vdd_rail) v(xdut.x)
 
