@@ -28,9 +28,16 @@ alter @r.xsurroundings.xsource.rsource[dtemp] = source_offset
 let source_kelvin = @r.xsurroundings.xsource.rsource[temp] + @r.xsurroundings.xsource.rsource[dtemp] + 273.15
 echo "source_noise_temp_k = $&source_kelvin"
 
+* Write each device's noise at 1 and 2.4 GHz
+* This run comes first, so its spectra are plot noise1 and those of the sweep are noise3.
+noise v(outp,outn) v.xsurroundings.xsource.vemf lin 2 1g 2.4g 1
+setplot noise1
+set filetype=ascii
+write noise_terms.raw
+
 * Sweep the high range
 noise v(outp,outn) v.xsurroundings.xsource.vemf lin 41 0.4g 2.4g
-setplot noise1
+setplot noise3
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 

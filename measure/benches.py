@@ -6,7 +6,8 @@ import numpy as np
 
 from . import function, iip3, noise, psrr, sparam, stability, startup
 from .errors import MeasureError
-from .sweep import band_max, band_min, value_at
+from .rawfile import read_raw
+from .sweep import band_max, band_min, point_at, value_at
 from .wrdata import read_wrdata
 
 BAND = (0.4e9, 2.4e9)
@@ -89,7 +90,24 @@ def measure_noise(folder):
             "nf_high_2g4_db": float(noise.noise_figure_db(value_at(frequency, inoise, 2.4e9))),
         }
 
-    return _within(record, compute)
+    figures = _within(record, compute)
+
+    # Split the noise factor by device
+    terms_record = read_raw(folder / "noise_terms.raw", plotname="Noise Spectral Density Curves")
+    terms_record.expect_scale("frequency")
+    print(f"read noise_terms.raw: {len(terms_record.scale)} points, {len(terms_record.vectors)} vectors",
+          file=sys.stderr)
+
+    def split():
+        for vector in terms_record.vectors.values():
+            if np.iscomplexobj(vector):
+                raise MeasureError("noise vectors are complex, but noise densities are real")
+        terms = noise.factor_terms(terms_record.vectors)
+        return {f"nf_term_{group}_{label}": float(terms[group][point_at(terms_record.scale, hertz)])
+                for label, hertz in (("1ghz", 1e9), ("2g4", 2.4e9)) for group in terms}
+
+    figures.update(_within(terms_record, split))
+    return figures
 
 
 def _two_tone(folder, name):

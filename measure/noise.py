@@ -1,4 +1,6 @@
-"""Noise figure from .noise"""
+"""Noise figure and noise factor terms from .noise"""
+
+import re
 
 import numpy as np
 
@@ -8,11 +10,84 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SOURCE_OHMS = 50.0
 
+SOURCE_RESISTOR = "xsurroundings.xsource.rsource"
+
+# Each device's contribution is split into parts named after it with one of these suffixes.
+PART_SUFFIXES = {"1overf", "thermal", "id", "igb", "igd", "igs", "ig", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
+                 "rd", "rg", "rs", "flicker", "shot"}
+
+# Groups in the order they are printed; a device takes the first group whose pattern matches its path.
+GROUPS = (
+    ("m1", r"xdut\.xcore\.xcg\.xm1\."),
+    ("m2", r"xdut\.xcore\.xcs\.xm2\."),
+    ("rb", r"xdut\.xcore\.xcg\.xrb[^.]*\."),
+    ("r1", r"xdut\.xcore\.xload\.xr1_[^.]*\."),
+    ("r2", r"xdut\.xcore\.xload\.xr2_[^.]*\."),
+    ("followers", r"xdut\.xfollowers\."),
+    ("rest", r"xdut\."),
+    ("surroundings", r"xsurroundings\."),
+)
+CLOSURE_TOLERANCE = 1e-3
+
 
 def noise_figure_db(inoise):
     """Noise figure from the input-referred noise density (V/sqrt(Hz)) with the source at 290 K."""
     inoise = np.asarray(inoise, dtype=float)
     if np.any(inoise <= 0):
         raise MeasureError("input noise density is zero or negative")
-    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS
-    return 10 * np.log10(inoise**2 / source)
+    return 10 * np.log10(noise_factor(inoise))
+
+
+def noise_factor(inoise):
+    return np.asarray(inoise, dtype=float)**2 / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS)
+
+
+def device_densities(vectors):
+    """Output noise density of each device, keyed by instance path, without its parts."""
+    names = set(vectors)
+    devices = {}
+    for name in vectors:
+        match = re.fullmatch(r"onoise[._]([a-z0-9]+)\.(.+)", name)
+        if not match:
+            continue
+        part = re.fullmatch(r"(.+)[._]([a-z0-9]+)", name)
+        if part and part.group(2) in PART_SUFFIXES and part.group(1) in names:
+            continue
+        devices[match.group(2)] = np.asarray(vectors[name], dtype=float)
+    if not devices:
+        raise MeasureError("no per-device noise vector (onoise.m.*, onoise_r.*) found; "
+                           "was .noise run with a points-per-summary argument?")
+    return devices
+
+
+def factor_terms(vectors):
+    """Noise factor term of each group: its output noise power over the source resistor's."""
+    devices = device_densities(vectors)
+    if SOURCE_RESISTOR not in devices:
+        raise MeasureError(f"source resistor {SOURCE_RESISTOR} has no noise vector")
+    source = devices.pop(SOURCE_RESISTOR)**2
+    if np.any(source <= 0):
+        raise MeasureError("source resistor noise is zero, so no noise factor term is defined")
+
+    # Sort every device into its group
+    terms = {name: np.zeros_like(source) for name, _ in GROUPS}
+    for path, density in devices.items():
+        group = next((name for name, pattern in GROUPS if re.match(pattern, path)), None)
+        if group is None:
+            raise MeasureError(f"noise source '{path}' lies outside xdut and xsurroundings")
+        terms[group] = terms[group] + density**2 / source
+    empty = [name for name, pattern in GROUPS[:6] if not any(re.match(pattern, path) for path in devices)]
+    if empty:
+        raise MeasureError(f"no device matched the group(s) {', '.join(empty)}; the device names differ from "
+                           "the schematic (run the noise bench on the schematic for the terms)")
+
+    # Check that the terms add up to the noise figure
+    if "inoise_spectrum" not in vectors:
+        raise MeasureError("inoise_spectrum is needed to check the terms")
+    total = 1 + sum(terms.values())
+    factor = noise_factor(vectors["inoise_spectrum"])
+    if np.any(np.abs(total / factor - 1) > CLOSURE_TOLERANCE):
+        raise MeasureError(f"device terms add up to a noise factor of {np.array2string(total, precision=4)}, "
+                           f"but inoise_spectrum gives {np.array2string(factor, precision=4)}; "
+                           "a device is missing or the source is not at 290 K")
+    return terms

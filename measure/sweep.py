@@ -42,3 +42,14 @@ def value_at(frequency, values, target):
     if np.iscomplexobj(values):
         return complex(np.interp(target, frequency, values.real) + 1j * np.interp(target, frequency, values.imag))
     return float(np.interp(target, frequency, values))
+
+
+def point_at(frequency, target):
+    """Index of the sweep point at target, which must lie on the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size == 0:
+        raise MeasureError("sweep is empty")
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > EDGE_TOLERANCE * target:
+        raise MeasureError(f"no sweep point at {target:.6g} Hz")
+    return index

@@ -113,3 +113,63 @@ def cubic_iip3_dbm(amplitude, a1, a3):
 
 def write_tran(path, time, **vectors):
     return write_wrdata(path, "time", time, vectors)
+
+
+def write_raw(path, scale_name, scale, vectors, plotname="Noise Spectral Density Curves"):
+    """Write one plot in the layout of ngspice's ASCII raw file."""
+    names = [scale_name] + list(vectors)
+    columns = [np.asarray(scale, dtype=float)] + [np.asarray(values, dtype=float) for values in vectors.values()]
+    lines = ["Title: test record", "Date: none", f"Plotname: {plotname}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(columns[0])):
+        lines.append(f" {point}\t{columns[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    Path(path).write_text("\n".join(lines) + "\n\n")
+    return Path(path)
+
+
+# Noise factor terms by instance path, one of each group and a neighbour that must not join it
+NOISE_TERMS = {
+    "xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8": 0.1,
+    "xdut.xcore.xcg.xm1c.msky130_fd_pr__nfet_01v8": 0.04,
+    "xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8": 0.75,
+    "xdut.xcore.xcs.xm2r.msky130_fd_pr__nfet_01v8": 0.01,
+    "xdut.xcore.xcg.xrb1.rbody": 0.05,
+    "xdut.xcore.xcg.xrb2.rbody": 0.05,
+    "xdut.xcore.xload.xr1_1.rbody": 0.28,
+    "xdut.xcore.xload.xr1l_1.rbody": 0.02,
+    "xdut.xcore.xload.xr2_1.rbody": 0.1,
+    "xdut.xfollowers.xmfp.msky130_fd_pr__nfet_01v8": 0.3,
+    "xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8": 0.001,
+    "xsurroundings.xloadp.xswitch1.msky130_fd_pr__nfet_01v8": 0.002,
+}
+SOURCE_NOISE = np.array([1.0e-9, 0.8e-9])
+
+
+def write_noise_terms(folder, terms=None, frequency=(1e9, 2.4e9), factor=None):
+    """A noise1 plot whose device terms are known, each device with its parts as ngspice names them."""
+    terms = NOISE_TERMS if terms is None else terms
+    vectors = {"inoise_spectrum": None}
+    total = np.zeros(len(frequency))
+    for path, term in terms.items():
+        density = SOURCE_NOISE * np.sqrt(np.broadcast_to(term, SOURCE_NOISE.shape))
+        total = total + density**2
+        if ".msky130" in path:
+            vectors[f"onoise.m.{path}"] = density
+            vectors[f"onoise.m.{path}.id"] = 0.8 * density
+            vectors[f"onoise.m.{path}.1overf"] = 0.6 * density
+        else:
+            vectors[f"onoise_r.{path}"] = density
+            vectors[f"onoise_r.{path}_1overf"] = 0 * density
+            vectors[f"onoise_r.{path}_thermal"] = density
+    vectors["onoise_r.xsurroundings.xsource.rsource"] = SOURCE_NOISE
+    vectors["onoise_r.xsurroundings.xsource.rsource_1overf"] = 0 * SOURCE_NOISE
+    vectors["onoise_r.xsurroundings.xsource.rsource_thermal"] = SOURCE_NOISE
+    total = total + SOURCE_NOISE**2
+    if factor is None:
+        factor = total / SOURCE_NOISE**2
+    vectors["inoise_spectrum"] = np.sqrt(factor * 4 * 1.380649e-23 * 290 * 50)
+    vectors["onoise_spectrum"] = np.sqrt(total)
+    return write_raw(Path(folder) / "noise_terms.raw", "frequency", frequency, vectors)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from records import (AC_FREQUENCY, STABILITY_FREQUENCY, drop_vector, edit_line, run_measure,
-                     tone_power_amplitude, two_tone, write_sparam, write_tran, write_wrdata)
+                     tone_power_amplitude, two_tone, write_noise_terms, write_sparam, write_tran, write_wrdata)
 
 
 def _sparam(folder):
@@ -16,6 +16,7 @@ def _noise(folder):
     density = np.full(AC_FREQUENCY.size, 1.2e-9)
     write_wrdata(folder / "noise.txt", "frequency", AC_FREQUENCY,
                  {"inoise_spectrum": density, "onoise_spectrum": 10 * density})
+    write_noise_terms(folder)
 
 
 def _iip3(folder):
@@ -63,7 +64,7 @@ def _function(folder):
 # Each bench with its record writer, one of its files, one vector in it and its figure count
 BENCHES = {
     "sparam": (_sparam, "sparam_low.txt", "vcs", 16),
-    "noise": (_noise, "noise.txt", "inoise_spectrum", 3),
+    "noise": (_noise, "noise.txt", "inoise_spectrum", 19),
     "iip3": (_iip3, "iip3_low_2.txt", "vemf", 8),
     "psrr": (_psrr, "psrr_high.txt", "vdd", 9),
     "stability": (_stability, "stability_low.txt", "s32", 4),

@@ -5,8 +5,14 @@ import pytest
 
 from measure.benches import measure_noise
 from measure.errors import MeasureError
-from measure.noise import noise_figure_db
-from records import AC_FREQUENCY, run_measure, run_ngspice, write_wrdata
+from measure.noise import factor_terms, noise_figure_db
+from measure.rawfile import read_raw
+from records import (AC_FREQUENCY, NOISE_TERMS, edit_line, run_measure, run_ngspice, write_noise_terms,
+                     write_raw, write_wrdata)
+
+NF_FIGURES = ["nf_high_max_db", "nf_high_1ghz_db", "nf_high_2g4_db"]
+GROUPS = ["m1", "m2", "rb", "r1", "r2", "followers", "rest", "surroundings"]
+TERM_FIGURES = [f"nf_term_{group}_{label}" for label in ("1ghz", "2g4") for group in GROUPS]
 
 SOURCE_DENSITY = np.sqrt(4 * 1.380649e-23 * 290 * 50)
 
@@ -34,6 +40,7 @@ def test_zero_noise_fails():
 
 
 def _write_noise(folder, factor):
+    write_noise_terms(folder)
     return write_wrdata(folder / "noise.txt", "frequency", AC_FREQUENCY,
                         {"inoise_spectrum": _density(factor), "onoise_spectrum": 10 * _density(factor)})
 
@@ -43,7 +50,7 @@ def test_noise_figures_of_rising_noise(tmp_path):
     _write_noise(tmp_path, 1 + AC_FREQUENCY / 1e9)
     code, figures, errors = run_measure("noise", tmp_path)
     assert code == 0, errors
-    assert list(figures) == ["nf_high_max_db", "nf_high_1ghz_db", "nf_high_2g4_db"]
+    assert list(figures) == NF_FIGURES + TERM_FIGURES
     assert figures["nf_high_1ghz_db"] == pytest.approx(3.0103, abs=1e-4)
     assert figures["nf_high_2g4_db"] == pytest.approx(10 * np.log10(3.4), abs=1e-4)
     assert figures["nf_high_max_db"] == pytest.approx(10 * np.log10(3.4), abs=1e-4)
@@ -59,10 +66,109 @@ def test_noise_maximum_at_either_band_edge(tmp_path, worst_hz):
     assert measure_noise(tmp_path)["nf_high_max_db"] == pytest.approx(10 * np.log10(3.0), abs=1e-9)
 
 
-def test_noise_of_ngspice_divider_is_3_01_db(tmp_path):
-    print("running ngspice on noise_divider.sp")
-    run_ngspice("noise_divider.sp", tmp_path)
+def test_terms_of_known_devices(tmp_path):
+    # M1C, M2R and the low-range R1 branch join the rest, never M1, M2 or R1
+    write_noise_terms(tmp_path)
+    terms = factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
+    assert list(terms) == GROUPS
+    expected = {"m1": 0.1, "m2": 0.75, "rb": 0.1, "r1": 0.28, "r2": 0.1, "followers": 0.3,
+                "rest": 0.04 + 0.01 + 0.02 + 0.001, "surroundings": 0.002}
+    for group, value in expected.items():
+        np.testing.assert_allclose(terms[group], value, rtol=1e-9, err_msg=group)
+
+
+@pytest.mark.parametrize("m1, m2", [(0.1, 0.75), (0.75, 0.1)])
+def test_terms_stay_with_their_device(tmp_path, m1, m2):
+    terms = dict(NOISE_TERMS)
+    terms["xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8"] = np.array([m1, 2 * m1])
+    terms["xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8"] = np.array([m2, 2 * m2])
+    _write_noise(tmp_path, np.full(AC_FREQUENCY.size, 2.0))
+    write_noise_terms(tmp_path, terms)
     code, figures, errors = run_measure("noise", tmp_path)
     assert code == 0, errors
-    for name in ("nf_high_max_db", "nf_high_1ghz_db", "nf_high_2g4_db"):
-        assert figures[name] == pytest.approx(3.0103, abs=1e-3), name
+    assert figures["nf_term_m1_1ghz"] == pytest.approx(m1, rel=1e-6)
+    assert figures["nf_term_m1_2g4"] == pytest.approx(2 * m1, rel=1e-6)
+    assert figures["nf_term_m2_1ghz"] == pytest.approx(m2, rel=1e-6)
+    assert figures["nf_term_m2_2g4"] == pytest.approx(2 * m2, rel=1e-6)
+
+
+def test_terms_of_ngspice_resistor_deck(tmp_path):
+    # Shunts at the input give Rs/R (Rb 200 ohm 0.25, M1 800 ohm 0.0625); a series resistor R at the
+    # output gives R/(Rs G^2) with G = 20 * 160/210 from the EMF to the differential output.
+    print("running ngspice on noise_terms.sp")
+    run_ngspice("noise_terms.sp", tmp_path)
+    code, figures, errors = run_measure("noise", tmp_path)
+    assert code == 0, errors
+    output = 50 * (20 * 160 / 210)**2
+    expected = {"m1": 50 / 800, "rb": 50 / 200, "r1": 2000 / output, "r2": 1160 / output,
+                "m2": 8700 / output, "followers": 3483 / output, "rest": 1161 / output,
+                "surroundings": 116.1 / output}
+    for label in ("1ghz", "2g4"):
+        for group, value in expected.items():
+            assert figures[f"nf_term_{group}_{label}"] == pytest.approx(value, rel=1e-4), group
+    factor = 1 + sum(expected.values())
+    assert figures["nf_high_2g4_db"] == pytest.approx(10 * np.log10(factor), abs=1e-4)
+
+
+def test_terms_must_add_up_to_noise_figure(tmp_path):
+    write_noise_terms(tmp_path, factor=np.array([2.2, 2.3]))
+    with pytest.raises(MeasureError, match="add up to a noise factor"):
+        factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
+
+
+def test_missing_device_group_fails(tmp_path):
+    terms = {path: term for path, term in NOISE_TERMS.items() if ".xm2." not in path}
+    write_noise_terms(tmp_path, terms)
+    with pytest.raises(MeasureError, match="no device matched the group.s. m2"):
+        factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
+
+
+def test_missing_source_resistor_fails(tmp_path):
+    write_noise_terms(tmp_path)
+    text = (tmp_path / "noise_terms.raw").read_text().replace("xsurroundings.xsource.rsource", "xsurroundings.xsource.rother")
+    (tmp_path / "noise_terms.raw").write_text(text)
+    with pytest.raises(MeasureError, match="source resistor .* has no noise vector"):
+        factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
+
+
+def test_summary_run_without_device_vectors_fails(tmp_path):
+    write_raw(tmp_path / "noise_terms.raw", "frequency", [1e9, 2.4e9],
+              {"inoise_spectrum": [1e-9, 1e-9], "onoise_spectrum": [1e-8, 1e-8]})
+    with pytest.raises(MeasureError, match="points-per-summary"):
+        factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
+
+
+def test_terms_off_the_sweep_fail(tmp_path):
+    _write_noise(tmp_path, np.full(AC_FREQUENCY.size, 2.0))
+    write_noise_terms(tmp_path, frequency=(1e9, 2.5e9))
+    code, figures, errors = run_measure("noise", tmp_path)
+    assert code != 0 and not figures
+    assert "no sweep point at 2.4e+09 Hz" in errors
+
+
+@pytest.mark.parametrize("line, text, message", [
+    (5, "No. Variables: many", "not a whole number"),
+    (6, "No. Points: 3", "Values section holds"),
+    (9, "\t5\tinoise_spectrum\tvoltage-density", "is not variable 1"),
+    (-3, "\t1.0e-9x", "non-numeric value"),
+    (-3, "\tnan", "NaN or infinity"),
+])
+def test_garbled_raw_file_fails(tmp_path, line, text, message):
+    path = write_noise_terms(tmp_path)
+    lines = path.read_text().splitlines()
+    edit_line(path, line if line > 0 else len(lines) + line + 1, text.replace("\\t", "\t"))
+    with pytest.raises(MeasureError, match=message):
+        read_raw(path)
+
+
+def test_binary_raw_file_fails(tmp_path):
+    path = write_noise_terms(tmp_path)
+    path.write_text(path.read_text().replace("Values:", "Binary:"))
+    with pytest.raises(MeasureError, match="binary"):
+        read_raw(path)
+
+
+def test_other_plot_fails(tmp_path):
+    write_raw(tmp_path / "noise_terms.raw", "frequency", [1e9], {"inoise_total": [1e-9]}, plotname="Integrated Noise")
+    with pytest.raises(MeasureError, match="plot is 'Integrated Noise'"):
+        read_raw(tmp_path / "noise_terms.raw", plotname="Noise Spectral Density Curves")

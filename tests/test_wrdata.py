@@ -104,8 +104,8 @@ def test_ngspice_ac_layout_holds_complex_pairs(tmp_path):
 
 
 def test_ngspice_noise_layout_is_real(tmp_path):
-    print("running ngspice on noise_divider.sp")
-    run_ngspice("noise_divider.sp", tmp_path)
+    print("running ngspice on noise_terms.sp")
+    run_ngspice("noise_terms.sp", tmp_path)
     record = read_wrdata(tmp_path / "noise.txt")
     assert list(record.vectors) == ["inoise_spectrum", "onoise_spectrum"]
     assert not np.iscomplexobj(record.vector("inoise_spectrum"))
