@@ -12,7 +12,10 @@ xdut rfin outp outn range vdd_rail 0 senbal
 * Place the surroundings
 xsurroundings rfin outp outn range vdd_rail surroundings source_acmag=1 range_high={range_high}
 
-.save v(rfin) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out)
+* Inject at node x for its admittance and its transfers
+iinject 0 xdut.x dc 0 ac 0
+
+.save v(rfin) v(outp) v(outn) v(xdut.x) v(xdut.cg_out) v(xdut.cs_out) i(v.xsurroundings.xsource.vemf)
 
 .control
 set num_threads=1
@@ -58,6 +61,21 @@ foreach high 1 0
   wrdata sparam_{$range}.txt vin vop von vcg vcs
   destroy all
 end
+
+* Drive node x alone, high range
+* The source resistor drops to 1 mohm so rfin is held at ground, and the current of the
+* source is then exactly the current that leaves x through the input block.
+alterparam range_high=1
+reset
+alter @v.xsurroundings.xsource.vemf[acmag] = 0
+alter @r.xsurroundings.xsource.rsource[resistance] = 1m
+alter @iinject[acmag] = 1
+ac dec 50 10meg 30g
+let vx = v(xdut.x)
+let vcg = v(xdut.cg_out)
+let vcs = v(xdut.cs_out)
+let ibranch = i(v.xsurroundings.xsource.vemf)
+wrdata sparam_node.txt vx vcg vcs ibranch
 .endc
 
 .end

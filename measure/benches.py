@@ -48,8 +48,10 @@ def measure_sparam(folder):
                 "gain_1ghz": float(sparam.gain_db(value_at(frequency, vop, 1e9), value_at(frequency, von, 1e9))),
                 "phase": float(sparam.phase_error_deg(value_at(frequency, vop, 2.4e9),
                                                       value_at(frequency, von, 2.4e9))),
+                "s11_0g4": float(sparam.s11_db(value_at(frequency, vin, 0.4e9))),
                 "s11_2g4": float(sparam.s11_db(vin_2g4)),
-                "cx_2g4": float(sparam.input_capacitance_ff(2.4e9, vin_2g4)),
+                "rin_1ghz": float(sparam.input_resistance_ohm(value_at(frequency, vin, 1e9))),
+                "c_rfin_2g4": float(sparam.input_capacitance_ff(2.4e9, vin_2g4)),
                 "cg": float(sparam.db(value_at(frequency, vcg, 1e9))),
                 "cs": float(sparam.db(value_at(frequency, vcs, 1e9))),
             }
@@ -59,22 +61,38 @@ def measure_sparam(folder):
         phase[name] = result["phase"]
         figures[f"s11_{name}_max_db"] = result["s11_max"]
         figures[f"gain_{name}_min_db"] = result["gain_min"]
+        figures[f"s11_{name}_0g4_db"] = result["s11_0g4"]
+        figures[f"s11_{name}_2g4_db"] = result["s11_2g4"]
         figures[f"gain_cg_{name}_db"] = result["cg"]
         figures[f"gain_cs_{name}_db"] = result["cs"]
         figures[f"balance_{name}_db"] = result["cg"] - result["cs"]
         if name == "high":
-            figures["s11_high_2g4_db"] = result["s11_2g4"]
-            figures["cx_high_ff"] = result["cx_2g4"]
+            figures["rin_1ghz_ohm"] = result["rin_1ghz"]
+            figures["c_rfin_apparent_ff"] = result["c_rfin_2g4"]
+
+    # Read node x, driven from a current source with rfin held at ground
+    record = _read(folder, "sparam_node.txt", "frequency")
+    frequency = record.scale
+    vx, vcg, vcs, ibranch = (record.vector(vector, "complex") for vector in ("vx", "vcg", "vcs", "ibranch"))
+    figures.update(_within(record, lambda: {
+        "cx_node_ff": float(value_at(frequency, sparam.node_capacitance_ff(frequency, vx, ibranch), 2.4e9)),
+        "pole_cg_ghz": sparam.pole_hz(frequency, sparam.node_transfer(vcg, vx)) / 1e9,
+        "pole_cs_ghz": sparam.pole_hz(frequency, sparam.node_transfer(vcs, vx)) / 1e9,
+    }))
 
     figures["range_step_db"] = gain_1ghz["high"] - gain_1ghz["low"]
     figures["phase_error_max_deg"] = max(phase.values())
     figures["phase_error_high_deg"] = phase["high"]
     figures["phase_error_low_deg"] = phase["low"]
-    order = ["s11_high_max_db", "s11_low_max_db", "gain_high_min_db", "gain_low_min_db", "range_step_db",
-             "phase_error_max_deg", "phase_error_high_deg", "phase_error_low_deg", "s11_high_2g4_db", "cx_high_ff",
-             "gain_cg_high_db", "gain_cs_high_db", "gain_cg_low_db", "gain_cs_low_db", "balance_high_db",
-             "balance_low_db"]
-    return {name: figures[name] for name in order}
+    return {name: figures[name] for name in SPARAM_FIGURES}
+
+
+SPARAM_FIGURES = ["s11_high_max_db", "s11_low_max_db", "gain_high_min_db", "gain_low_min_db", "range_step_db",
+                  "phase_error_max_deg", "phase_error_high_deg", "phase_error_low_deg",
+                  "s11_high_0g4_db", "s11_high_2g4_db", "s11_low_0g4_db", "s11_low_2g4_db",
+                  "rin_1ghz_ohm", "c_rfin_apparent_ff", "cx_node_ff", "pole_cg_ghz", "pole_cs_ghz",
+                  "gain_cg_high_db", "gain_cs_high_db", "gain_cg_low_db", "gain_cs_low_db",
+                  "balance_high_db", "balance_low_db"]
 
 
 def measure_noise(folder):
@@ -151,11 +169,13 @@ def measure_psrr(folder):
     figures = {}
     ripple = {}
     worst = {}
+    fractions = {}
+    gate = {}
     for name in RANGES:
         record = _read(folder, f"psrr_{name}.txt", "frequency")
         frequency = record.scale
-        vdd, vop, von, vcg, vcs, vx = (record.vector(vector, "complex")
-                                       for vector in ("vdd", "vop", "von", "vcg", "vcs", "vx"))
+        vdd, vop, von, vcg, vcs, vx, vg2 = (record.vector(vector, "complex")
+                                            for vector in ("vdd", "vop", "von", "vcg", "vcs", "vx", "vg2"))
 
         def compute():
             return {
@@ -163,11 +183,16 @@ def measure_psrr(folder):
                 "cg": band_max(frequency, psrr.supply_gain_db(vdd, vcg), *SUPPLY_BAND),
                 "cs": band_max(frequency, psrr.supply_gain_db(vdd, vcs), *SUPPLY_BAND),
                 "x": band_max(frequency, psrr.supply_gain_db(vdd, vx), *SUPPLY_BAND),
+                "gate": band_max(frequency, psrr.supply_gain_db(vdd, vg2), *SUPPLY_BAND),
+                "fractions": [float(psrr.ripple_fraction(value_at(frequency, vdd, 1e6), value_at(frequency, node, 1e6)))
+                              for node in (vcg, vcs)],
             }
 
         result = _within(record, compute)
         worst[name] = result["supply"]
         ripple[name] = result
+        fractions[name] = result["fractions"]
+        gate[name] = result["gate"]
 
     figures["supply_gain_max_db"] = max(worst.values())
     for name in RANGES:
@@ -175,6 +200,21 @@ def measure_psrr(folder):
     for name in RANGES:
         for node in ("cg", "cs", "x"):
             figures[f"ripple_{node}_{name}_db"] = ripple[name][node]
+
+    # Compare the drain ripple of both stages at 1 MHz
+    for name in RANGES:
+        label = "" if name == "high" else "_low"
+        cg, cs = fractions[name]
+        figures[f"ripple_cg{label}_1mhz"] = cg
+        figures[f"ripple_cs{label}_1mhz"] = cs
+        figures[f"ripple_mismatch{label}_pct"] = psrr.mismatch_pct(cg, cs)
+        ratio = psrr.output_resistance_ratio(cs)
+        if ratio is None:
+            print(f"rout2_r2{label}_1mhz is left out: the cs_out ripple fraction is {cs:.4f}, at least 1, "
+                  "so the gate feed and not the load divider sets it", file=sys.stderr)
+        else:
+            figures[f"rout2_r2{label}_1mhz"] = ratio
+    figures["gate2_ripple_max_db"] = max(gate.values())
     return figures
 
 

@@ -88,6 +88,25 @@ def write_sparam(folder, name, vin, vop, von, vcg, vcs, frequency=AC_FREQUENCY):
     return write_wrdata(Path(folder) / f"sparam_{name}.txt", "frequency", frequency, vectors)
 
 
+NODE_FREQUENCY = np.logspace(7, np.log10(30e9), 175)
+
+
+def one_pole(frequency, gain, pole_hz):
+    return gain / (1 + 1j * np.asarray(frequency) / pole_hz)
+
+
+def write_sparam_node(folder, capacitance=600e-15, conductance=20e-3, block=15.1e-12, poles=(3e9, 4e9),
+                      gains=(6.5, 6.0), frequency=NODE_FREQUENCY):
+    """Node x driven by 1 A with rfin held at ground: x carries G and C, and the block returns to ground."""
+    omega = 2 * np.pi * frequency
+    rest = conductance + 1j * omega * capacitance
+    branch = 1j * omega * block
+    vx = 1 / (rest + branch)
+    vectors = {"vx": vx, "vcg": vx * one_pole(frequency, gains[0], poles[0]),
+               "vcs": vx * one_pole(frequency, gains[1], poles[1]), "ibranch": vx * branch}
+    return write_wrdata(Path(folder) / "sparam_node.txt", "frequency", frequency, vectors)
+
+
 def tone_power_amplitude(dbm):
     """Peak EMF of a 50 ohm source whose available power is dbm."""
     return np.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))

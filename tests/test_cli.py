@@ -3,13 +3,14 @@
 import numpy as np
 import pytest
 
-from records import (AC_FREQUENCY, STABILITY_FREQUENCY, drop_vector, edit_line, run_measure,
-                     tone_power_amplitude, two_tone, write_noise_terms, write_sparam, write_tran, write_wrdata)
+from records import (AC_FREQUENCY, STABILITY_FREQUENCY, drop_vector, edit_line, run_measure, tone_power_amplitude,
+                     two_tone, write_noise_terms, write_sparam, write_sparam_node, write_tran, write_wrdata)
 
 
 def _sparam(folder):
     write_sparam(folder, "high", 0.6, 2.0, -2.0, 3.0, 2.5)
     write_sparam(folder, "low", 0.6, 1.0, -1.0, 1.5, 1.25)
+    write_sparam_node(folder)
 
 
 def _noise(folder):
@@ -35,7 +36,7 @@ def _psrr(folder):
     for name in ("high", "low"):
         write_wrdata(folder / f"psrr_{name}.txt", "frequency", frequency,
                      {"vdd": ones, "vop": 0.21 * ones, "von": 0.2 * ones, "vcg": 0.1 * ones,
-                      "vcs": 0.1 * ones, "vx": 0.05 * ones})
+                      "vcs": 0.1 * ones, "vx": 0.05 * ones, "vg2": 0.003 * ones})
 
 
 def _stability(folder):
@@ -63,10 +64,10 @@ def _function(folder):
 
 # Each bench with its record writer, one of its files, one vector in it and its figure count
 BENCHES = {
-    "sparam": (_sparam, "sparam_low.txt", "vcs", 16),
+    "sparam": (_sparam, "sparam_low.txt", "vcs", 23),
     "noise": (_noise, "noise.txt", "inoise_spectrum", 19),
     "iip3": (_iip3, "iip3_low_2.txt", "vemf", 8),
-    "psrr": (_psrr, "psrr_high.txt", "vdd", 9),
+    "psrr": (_psrr, "psrr_high.txt", "vdd", 18),
     "stability": (_stability, "stability_low.txt", "s32", 4),
     "startup": (_startup, "startup.txt", "vx", 1),
     "function": (_function, "function.txt", "idd", 2),

@@ -97,8 +97,9 @@ def test_ngspice_ac_layout_holds_complex_pairs(tmp_path):
     assert list(record.vectors) == ["vin", "vop", "von", "vcg", "vcs"]
     np.testing.assert_allclose(record.scale, np.linspace(10e6, 3e9, 300), rtol=1e-12)
 
-    # Check vin against the 50 ohm, 400 fF input by hand
-    admittance = 1 / 50 + 2j * np.pi * record.scale * 400e-15
+    # Check vin against 20 mS and 580 fF behind 15.1 pF, with 257 fF on rfin, by hand
+    omega = 2 * np.pi * record.scale
+    admittance = 1j * omega * 257e-15 + 1 / (1 / (1j * omega * 15.1e-12) + 1 / (1 / 50 + 1j * omega * 580e-15))
     expected = 1 / (1 + 50 * admittance)
     np.testing.assert_allclose(record.vector("vin", "complex"), expected, rtol=1e-9)
 

@@ -1,8 +1,14 @@
-* Known-answer sparam records from a 50 ohm, 400 fF input
+* Known-answer sparam records: 50 ohm and 580 fF at x behind a 15.1 pF block, 257 fF on rfin
+.subckt source pin
 vemf emf 0 dc 0 ac 1
-rs emf rfin 50
-rin rfin 0 50
-cin rfin 0 400f
+rsource emf pin 50
+.ends source
+xsource rfin source
+crfin rfin 0 257f
+cin rfin x 15.1p
+rx x 0 50
+cx x 0 580f
+iinject 0 x dc 0 ac 0
 
 * High range: outp gain 2, outn gain -2 behind a 10 ps lag
 eop op 0 rfin 0 2
@@ -15,16 +21,20 @@ eon on 0 lag 0 -2
 eopl opl 0 rfin 0 1
 eonl onl 0 lag 0 -1
 
-* Core outputs
-ecg cg 0 rfin 0 3
-ecs cs 0 rfin 0 2.5
+* Core outputs: gains 3 and 2.5 from x, poles at 3.183 and 3.979 GHz
+ecgb cgb 0 x 0 3
+rcg cgb cg 1k
+ccg cg 0 50f
+ecsb csb 0 x 0 2.5
+rcs csb cs 1k
+ccs cs 0 40f
 
 .control
 set num_threads=1
-ac lin 300 10meg 3g
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+ac lin 300 10meg 3g
 let vin = v(rfin)
 let vop = v(op)
 let von = v(on)
@@ -34,5 +44,16 @@ wrdata sparam_high.txt vin vop von vcg vcs
 let vop = v(opl)
 let von = v(onl)
 wrdata sparam_low.txt vin vop von vcg vcs
+
+* Drive x alone, as the bench does
+alter @v.xsource.vemf[acmag] = 0
+alter @r.xsource.rsource[resistance] = 1m
+alter @iinject[acmag] = 1
+ac dec 50 10meg 30g
+let vx = v(x)
+let vcg = v(cg)
+let vcs = v(cs)
+let ibranch = i(v.xsource.vemf)
+wrdata sparam_node.txt vx vcg vcs ibranch
 .endc
 .end
