@@ -63,8 +63,8 @@ foreach high 1 0
 end
 
 * Drive node x alone, high range
-* The source resistor drops to 1 mohm so rfin is held at ground, and the current of the
-* source is then exactly the current that leaves x through the input block.
+* The source resistor drops to 1 milliohm to hold rfin at ground, so the current of the
+* source is the current that leaves x through the input block.
 alterparam range_high=1
 reset
 alter @v.xsurroundings.xsource.vemf[acmag] = 0
@@ -75,7 +75,8 @@ let vx = v(xdut.x)
 let vcg = v(xdut.cg_out)
 let vcs = v(xdut.cs_out)
 let ibranch = i(v.xsurroundings.xsource.vemf)
-wrdata sparam_node.txt vx vcg vcs ibranch
+let vin = v(rfin)
+wrdata sparam_node.txt vx vcg vcs ibranch vin
 .endc
 
 .end

@@ -73,7 +73,9 @@ def measure_sparam(folder):
     # Read node x, driven from a current source with rfin held at ground
     record = _read(folder, "sparam_node.txt", "frequency")
     frequency = record.scale
-    vx, vcg, vcs, ibranch = (record.vector(vector, "complex") for vector in ("vx", "vcg", "vcs", "ibranch"))
+    vx, vcg, vcs, ibranch, vin = (record.vector(vector, "complex")
+                                  for vector in ("vx", "vcg", "vcs", "ibranch", "vin"))
+    _within(record, lambda: sparam.check_rfin_held(vx, vin))
     figures.update(_within(record, lambda: {
         "cx_node_ff": float(value_at(frequency, sparam.node_capacitance_ff(frequency, vx, ibranch), 2.4e9)),
         "pole_cg_ghz": sparam.pole_hz(frequency, sparam.node_transfer(vcg, vx)) / 1e9,

@@ -69,6 +69,17 @@ def node_admittance(vx, ibranch):
     return (1 - np.asarray(ibranch)) / vx
 
 
+HELD_RFIN = 0.01
+
+
+def check_rfin_held(vx, vin):
+    """Fail unless rfin sat near ground while x was driven, which the branch current relies on."""
+    worst = float(np.max(np.abs(np.asarray(vin) / _nonzero(vx, "vx"))))
+    if worst > HELD_RFIN:
+        raise MeasureError(f"rfin moved {worst:.3g} of vx while x was driven, so the source did not hold it "
+                           "at ground and the input-branch current is not known")
+
+
 def node_capacitance_ff(frequency, vx, ibranch):
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     return np.imag(node_admittance(vx, ibranch)) / omega * 1e15

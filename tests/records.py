@@ -96,14 +96,15 @@ def one_pole(frequency, gain, pole_hz):
 
 
 def write_sparam_node(folder, capacitance=600e-15, conductance=20e-3, block=15.1e-12, poles=(3e9, 4e9),
-                      gains=(6.5, 6.0), frequency=NODE_FREQUENCY):
-    """Node x driven by 1 A with rfin held at ground: x carries G and C, and the block returns to ground."""
+                      gains=(6.5, 6.0), hold_ohms=1e-3, frequency=NODE_FREQUENCY):
+    """Node x driven by 1 A with rfin held at ground through hold_ohms; x carries G and C."""
     omega = 2 * np.pi * frequency
     rest = conductance + 1j * omega * capacitance
     branch = 1j * omega * block
     vx = 1 / (rest + branch)
     vectors = {"vx": vx, "vcg": vx * one_pole(frequency, gains[0], poles[0]),
-               "vcs": vx * one_pole(frequency, gains[1], poles[1]), "ibranch": vx * branch}
+               "vcs": vx * one_pole(frequency, gains[1], poles[1]), "ibranch": vx * branch,
+               "vin": hold_ohms * vx * branch}
     return write_wrdata(Path(folder) / "sparam_node.txt", "frequency", frequency, vectors)
 
 

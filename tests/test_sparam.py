@@ -233,6 +233,15 @@ def test_transfer_that_never_falls_fails():
         sparam.pole_hz(NODE_FREQUENCY, one_pole(NODE_FREQUENCY, 6.0, 40e9))
 
 
+def test_rfin_left_on_50_ohm_fails(tmp_path):
+    write_sparam(tmp_path, "high", 0.6, 2.0, -2.0, 3.0, 2.5)
+    write_sparam(tmp_path, "low", 0.6, 1.0, -1.0, 1.5, 1.25)
+    write_sparam_node(tmp_path, hold_ohms=50)
+    code, figures, errors = run_measure("sparam", tmp_path)
+    assert code != 0 and not figures
+    assert "sparam_node.txt: rfin moved" in errors
+
+
 def test_missing_node_record_fails(tmp_path):
     write_sparam(tmp_path, "high", 0.6, 2.0, -2.0, 3.0, 2.5)
     write_sparam(tmp_path, "low", 0.6, 1.0, -1.0, 1.5, 1.25)

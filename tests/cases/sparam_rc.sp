@@ -54,6 +54,7 @@ let vx = v(x)
 let vcg = v(cg)
 let vcs = v(cs)
 let ibranch = i(v.xsource.vemf)
-wrdata sparam_node.txt vx vcg vcs ibranch
+let vin = v(rfin)
+wrdata sparam_node.txt vx vcg vcs ibranch vin
 .endc
 .end
