@@ -22,8 +22,7 @@ set num_threads=1
 op
 
 * Print small-signal parameters of the main devices
-* The follower and sink entries are one unit of the 13 and 29 in each path.
-set devices = ( xcore.xcg.xm1 xcore.xcg.xm1c xcore.xcs.xm2 xcore.xcs.xm2c xfollowers.xmfp1 xfollowers.xmfn1 xfollowers.xmsp1 )
+set devices = ( xcore.xcg.xm1 xcore.xcg.xm1c xcore.xcs.xm2 xcore.xcs.xm2c xfollowers.xmfp xfollowers.xmfn xfollowers.xmsp )
 set labels = ( m1 m1c m2 m2c follower_p follower_n sink_p )
 let index = 1
 repeat 7

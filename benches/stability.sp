@@ -32,8 +32,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Name the follower units
-set follower_units = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 )
 
 foreach high 1 0
 
@@ -48,12 +46,8 @@ foreach high 1 0
 
   * Print the follower operating point
   op
-  let follower_p = 0
-  let follower_n = 0
-  foreach unit $follower_units
-    let follower_p = follower_p + @m.xdut.xfollowers.xmfp{$unit}.msky130_fd_pr__nfet_01v8[id]*1000
-    let follower_n = follower_n + @m.xdut.xfollowers.xmfn{$unit}.msky130_fd_pr__nfet_01v8[id]*1000
-  end
+  let follower_p = @m.xdut.xfollowers.xmfp.msky130_fd_pr__nfet_01v8[id]*1000
+  let follower_n = @m.xdut.xfollowers.xmfn.msky130_fd_pr__nfet_01v8[id]*1000
   let outp_dc = v(outp)
   let outn_dc = v(outn)
   echo "follower_p_{$range}_ma = $&follower_p"

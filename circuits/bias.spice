@@ -190,7 +190,7 @@ XMPvfgC1 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7
 XMPvfgC2 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPvfgC3 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMPvfgC4 level_fg cas_p mid_vfg vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMNfg level_fg level_fg source_fg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 33 uA/um, the density of a follower unit
+XMNfg level_fg level_fg source_fg source_fg sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 33 uA/um, the density of a follower finger, in the followers' isolated p-well
 XRfg source_fg vss vss sky130_fd_pr__res_high_po w=1.41 l=27.84
 XRffg level_fg vfg vss sky130_fd_pr__res_high_po w=0.69 l=104.89
 XCffg vfg vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
