@@ -22,7 +22,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-
 foreach high 1 0
 
   * Set the range pin
