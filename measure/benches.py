@@ -7,6 +7,7 @@ import numpy as np
 from . import function, iip3, noise, psrr, sparam, stability, startup
 from .errors import MeasureError
 from .rawfile import read_raw
+from .spectrum import uniform_step
 from .sweep import band_max, band_min, point_at, value_at
 from .wrdata import read_wrdata
 
@@ -131,12 +132,21 @@ def measure_noise(folder):
 
 
 def _two_tone(folder, name):
-    record = _read(folder, name, "time")
-    vod = record.vector("vod", "real")
-    vemf = record.vector("vemf", "real")
-    result = _within(record, lambda: iip3.two_tone(record.scale, vod, vemf))
+    placed = _read(folder, f"{name}.txt", "time")
+    delayed = _read(folder, f"{name}_delayed.txt", "time")
+    vod, vemf, vrail = (placed.vector(vector, "real") for vector in ("vod", "vemf", "vrail"))
+    delayed_vod, delayed_vemf, delayed_vrail = (delayed.vector(vector, "real") for vector in ("vod", "vemf", "vrail"))
+
+    # Pair the records sample by sample
+    step = _within(placed, lambda: uniform_step(placed.scale))
+    if placed.scale.shape != delayed.scale.shape or np.any(np.abs(placed.scale - delayed.scale) > 1e-3 * step):
+        raise MeasureError(f"{name}.txt and {name}_delayed.txt are not on the same time points")
+    _within(delayed, lambda: iip3.check_same_tones(placed.scale, vemf, delayed_vemf))
+    _within(delayed, lambda: iip3.check_half_period(placed.scale, vrail, delayed_vrail))
+
+    result = _within(placed, lambda: iip3.two_tone(placed.scale, vod, vemf, delayed_vod))
     print(f"{name}: Pin {result.pin_dbm:.2f} dBm, fundamental {result.fundamental_dbv:.2f} dBV, "
-          f"IM3 {result.im3_dbv:.2f} dBV", file=sys.stderr)
+          f"IM3 {result.im3_dbv:.2f} dBV, aggressor sideband removed {result.sideband_dbv:.2f} dBV", file=sys.stderr)
     return result
 
 
@@ -149,22 +159,27 @@ def measure_iip3(folder):
     floor_0g95 = _within(record, lambda: iip3.floor_dbv(record.scale, vod, iip3.IM3_HZ))
     floor_1g10 = _within(record, lambda: iip3.floor_dbv(record.scale, vod, iip3.UPPER_IM3_HZ))
 
-    # Measure both levels of each range
+    # Extrapolate from both levels of each range
     for name in RANGES:
-        upper = _two_tone(folder, f"iip3_{name}_1.txt")
-        lower = _two_tone(folder, f"iip3_{name}_2.txt")
+        upper = _two_tone(folder, f"iip3_{name}_1")
+        lower = _two_tone(folder, f"iip3_{name}_2")
         if upper.pin_dbm <= lower.pin_dbm:
             raise MeasureError(f"iip3_{name}_1.txt must hold the higher tone level "
                                f"({upper.pin_dbm:.2f} dBm against {lower.pin_dbm:.2f} dBm)")
-        figures[f"iip3_{name}_dbm"] = lower.iip3_dbm
-        figures[f"im3_slope_{name}"] = iip3.im3_slope(upper, lower)
+        try:
+            figures[f"iip3_{name}_dbm"], figures[f"im3_slope_{name}"] = iip3.extrapolate(upper, lower)
+        except MeasureError as error:
+            raise MeasureError(f"{name} range: {error}") from None
         figures[f"im3_margin_{name}_db"] = lower.im3_dbv - floor_0g95
+        figures[f"sideband_{name}_db"] = lower.sideband_dbv - lower.im3_dbv
 
     figures["floor_0g95_dbv"] = floor_0g95
     figures["floor_1g10_dbv"] = floor_1g10
-    order = ["iip3_high_dbm", "iip3_low_dbm", "im3_slope_high", "im3_slope_low", "floor_0g95_dbv",
-             "floor_1g10_dbv", "im3_margin_high_db", "im3_margin_low_db"]
-    return {name: figures[name] for name in order}
+    return {name: figures[name] for name in IIP3_FIGURES}
+
+
+IIP3_FIGURES = ["iip3_high_dbm", "iip3_low_dbm", "im3_slope_high", "im3_slope_low", "floor_0g95_dbv",
+                "floor_1g10_dbv", "im3_margin_high_db", "im3_margin_low_db", "sideband_high_db", "sideband_low_db"]
 
 
 def measure_psrr(folder):

@@ -35,20 +35,35 @@ def last_window(time, values, duration):
     return np.asarray(values, dtype=float)[-count:], step
 
 
-def tone_amplitudes(time, values, frequencies, duration):
-    """Peak amplitude of each tone from a rectangular-window FFT over the last duration seconds."""
-    window, step = last_window(time, values, duration)
-    count = len(window)
-    spectrum = np.fft.rfft(window)
-    amplitudes = []
+def tone_bins(time, values, frequencies, duration, window="rect"):
+    """Complex peak amplitude of each tone from an FFT over the last duration seconds.
+
+    With window="hann" each tone spreads into its two neighbouring bins, so tones must lie
+    at least two bins apart.
+    """
+    samples, step = last_window(time, values, duration)
+    count = len(samples)
+    if window == "hann":
+        weights = np.hanning(count + 1)[:-1]
+    elif window == "rect":
+        weights = np.ones(count)
+    else:
+        raise MeasureError(f"unknown window '{window}'")
+    spectrum = np.fft.rfft(samples * weights)
+    bins = []
     for frequency in np.atleast_1d(frequencies):
         position = frequency * count * step
         index = int(round(position))
         if abs(position - index) > BIN_TOLERANCE * max(position, 1) or index <= 0 or index >= count / 2:
             raise MeasureError(f"{frequency:.6g} Hz does not fall on an FFT bin of the "
                                f"{count * step:.6g} s window")
-        amplitudes.append(2 * np.abs(spectrum[index]) / count)
-    return np.array(amplitudes)
+        bins.append(2 * spectrum[index] / np.sum(weights))
+    return np.array(bins)
+
+
+def tone_amplitudes(time, values, frequencies, duration, window="rect"):
+    """Peak amplitude of each tone from an FFT over the last duration seconds."""
+    return np.abs(tone_bins(time, values, frequencies, duration, window))
 
 
 def dbv(amplitude):

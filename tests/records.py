@@ -123,6 +123,27 @@ def two_tone(amplitude, a1, a3, step=10e-12, stop=100e-9, extra=None):
     return time, vod, vemf
 
 
+def clock_ripple(time, delay):
+    """Unit square wave at 100 MHz up to its ninth harmonic, with a second harmonic that a delay of 5 ns keeps."""
+    phase = 2 * np.pi * 100e6 * (np.asarray(time) - delay)
+    odd = sum(2 / (np.pi * harmonic) * np.sin(harmonic * phase) for harmonic in (1, 3, 5, 7, 9))
+    return odd + 0.1 * np.cos(2 * phase)
+
+
+def aggressor_pair(amplitude, a1, a3, mixing, step=10e-12, stop=100e-9):
+    """Placed and delayed records of the cubic whose gain the rail ripple modulates by mixing times the ripple.
+
+    Each record is (time, vod, vemf, vrail). The ripple puts sidebands of both tones 100 MHz
+    away, and the one of the 1.05 GHz tone falls on the 0.95 GHz IM3 product.
+    """
+    records = []
+    for delay in (1e-9, 6e-9):
+        ripple = clock_ripple(np.arange(int(round(stop / step)) + 1) * step, delay)
+        time, vod, vemf = two_tone(amplitude, a1, a3, step, stop, extra=None)
+        records.append((time, vod + mixing * ripple * vemf, vemf, 1.8 + 0.01 * ripple))
+    return records
+
+
 def cubic_iip3_dbm(amplitude, a1, a3):
     """IIP3 of the cubic by hand, with the fundamental's own a3 term (9/4 a3 A^3) kept."""
     pin_dbm = 10 * np.log10(amplitude**2 / (8 * 50) / 1e-3)

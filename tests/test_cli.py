@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from records import (AC_FREQUENCY, STABILITY_FREQUENCY, drop_vector, edit_line, run_measure, tone_power_amplitude,
-                     two_tone, write_noise_terms, write_sparam, write_sparam_node, write_tran, write_wrdata)
+from records import (AC_FREQUENCY, STABILITY_FREQUENCY, aggressor_pair, drop_vector, edit_line, run_measure,
+                     tone_power_amplitude, write_noise_terms, write_sparam, write_sparam_node, write_tran, write_wrdata)
 
 
 def _sparam(folder):
@@ -23,11 +23,12 @@ def _noise(folder):
 def _iip3(folder):
     for name in ("high", "low"):
         for index, level in ((1, -34), (2, -40)):
-            time, vod, vemf = two_tone(tone_power_amplitude(level), 4.0, -40.0)
-            write_tran(folder / f"iip3_{name}_{index}.txt", time, vod=vod, vemf=vemf)
+            pair = aggressor_pair(tone_power_amplitude(level), 4.0, -40.0, 1e-3)
+            for suffix, (time, vod, vemf, vrail) in zip(("", "_delayed"), pair):
+                write_tran(folder / f"iip3_{name}_{index}{suffix}.txt", time, vod=vod, vemf=vemf, vrail=vrail)
     time = np.arange(10001) * 10e-12
     write_tran(folder / "iip3_off.txt", time, vod=1e-6 * np.sin(2 * np.pi * 0.95e9 * time)
-               + 1e-6 * np.sin(2 * np.pi * 1.1e9 * time), vemf=0 * time)
+               + 1e-6 * np.sin(2 * np.pi * 1.1e9 * time), vemf=0 * time, vrail=1.8 + 0 * time)
 
 
 def _psrr(folder):
@@ -66,7 +67,7 @@ def _function(folder):
 BENCHES = {
     "sparam": (_sparam, "sparam_low.txt", "vcs", 23),
     "noise": (_noise, "noise.txt", "inoise_spectrum", 19),
-    "iip3": (_iip3, "iip3_low_2.txt", "vemf", 8),
+    "iip3": (_iip3, "iip3_low_2.txt", "vemf", 10),
     "psrr": (_psrr, "psrr_high.txt", "vdd", 18),
     "stability": (_stability, "stability_low.txt", "s32", 4),
     "startup": (_startup, "startup.txt", "vx", 1),

@@ -6,11 +6,15 @@ import pytest
 from measure import iip3
 from measure.errors import MeasureError
 from measure.spectrum import tone_amplitudes, uniform_step
-from records import (cubic_iip3_dbm, run_measure, run_ngspice, tone_power_amplitude, two_tone, write_tran)
+from records import (aggressor_pair, clock_ripple, cubic_iip3_dbm, run_measure, run_ngspice, tone_power_amplitude,
+                     two_tone, write_tran)
 
 # y = 4 x - 42.164 x^3 has a small-signal IIP3 of -5 dBm, and 2 x - 6.6667 x^3 one of 0 dBm
 HIGH = (4.0, -42.164)
 LOW = (2.0, -6.6667)
+
+FIGURES = ["iip3_high_dbm", "iip3_low_dbm", "im3_slope_high", "im3_slope_low", "floor_0g95_dbv",
+           "floor_1g10_dbv", "im3_margin_high_db", "im3_margin_low_db", "sideband_high_db", "sideband_low_db"]
 
 
 def test_available_power_of_6_32_mv_emf_is_minus_40_dbm():
@@ -120,31 +124,98 @@ def test_step_tolerates_nine_digit_time():
     assert uniform_step(time) == pytest.approx(10e-12, rel=1e-9)
 
 
-def _write_iip3(folder, high=HIGH, low=LOW, levels=(-34, -40), floor=(1e-6, 10e-6)):
+def _sideband_mixing(amplitude, a3, ratio):
+    """Gain modulation whose 0.95 GHz sideband is ratio times the IM3 product at this amplitude."""
+    return ratio * 3 / 4 * abs(a3) * amplitude**3 / (amplitude / np.pi)
+
+
+def _write_level(folder, name, amplitude, coefficients, mixing):
+    placed, delayed = aggressor_pair(amplitude, *coefficients, mixing)
+    for suffix, (time, vod, vemf, vrail) in (("", placed), ("_delayed", delayed)):
+        write_tran(folder / f"{name}{suffix}.txt", time, vod=vod, vemf=vemf, vrail=vrail)
+
+
+def _write_iip3(folder, high=HIGH, low=LOW, levels=(-34, -40), floor=(1e-6, 10e-6), sideband=2.0):
+    # Every record carries an aggressor sideband of sideband times IM3 at the lower level
     for name, coefficients in (("high", high), ("low", low)):
+        mixing = _sideband_mixing(tone_power_amplitude(min(levels)), coefficients[1], sideband)
         for index, level in enumerate(levels, start=1):
-            time, vod, vemf = two_tone(tone_power_amplitude(level), *coefficients)
-            write_tran(folder / f"iip3_{name}_{index}.txt", time, vod=vod, vemf=vemf)
+            _write_level(folder, f"iip3_{name}_{index}", tone_power_amplitude(level), coefficients, mixing)
     time = np.arange(10001) * 10e-12
     vod = floor[0] * np.sin(2 * np.pi * 0.95e9 * time) + floor[1] * np.cos(2 * np.pi * 1.10e9 * time)
-    write_tran(folder / "iip3_off.txt", time, vod=vod, vemf=0 * time)
+    write_tran(folder / "iip3_off.txt", time, vod=vod, vemf=0 * time, vrail=1.8 + 0 * time)
 
 
 def test_iip3_figures_of_known_cubics(tmp_path):
     _write_iip3(tmp_path)
     code, figures, errors = run_measure("iip3", tmp_path)
     assert code == 0, errors
-    assert list(figures) == ["iip3_high_dbm", "iip3_low_dbm", "im3_slope_high", "im3_slope_low",
-                             "floor_0g95_dbv", "floor_1g10_dbv", "im3_margin_high_db", "im3_margin_low_db"]
+    assert list(figures) == FIGURES
     amplitude = tone_power_amplitude(-40)
     assert figures["iip3_high_dbm"] == pytest.approx(cubic_iip3_dbm(amplitude, *HIGH), abs=0.01)
     assert figures["iip3_low_dbm"] == pytest.approx(cubic_iip3_dbm(amplitude, *LOW), abs=0.01)
-    assert figures["im3_slope_high"] == pytest.approx(3.0, abs=1e-4)
-    assert figures["im3_slope_low"] == pytest.approx(3.0, abs=1e-4)
+    assert figures["im3_slope_high"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["im3_slope_low"] == pytest.approx(3.0, abs=1e-3)
     assert figures["floor_0g95_dbv"] == pytest.approx(-120.0, abs=1e-3)
     assert figures["floor_1g10_dbv"] == pytest.approx(-100.0, abs=1e-3)
     im3_dbv = 20 * np.log10(3 / 4 * abs(HIGH[1]) * amplitude**3)
     assert figures["im3_margin_high_db"] == pytest.approx(im3_dbv + 120.0, abs=1e-3)
+    assert figures["sideband_high_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
+def test_delayed_record_removes_known_sideband():
+    # A sideband twice the IM3 product moves a single record's IIP3 by more than 1 dB
+    amplitude = tone_power_amplitude(-40)
+    placed, delayed = aggressor_pair(amplitude, *HIGH, _sideband_mixing(amplitude, HIGH[1], 2.0))
+    expected = cubic_iip3_dbm(amplitude, *HIGH)
+    combined = iip3.two_tone(*placed[:3], delayed[1])
+    assert combined.iip3_dbm == pytest.approx(expected, abs=0.2)
+    assert combined.sideband_dbv == pytest.approx(20 * np.log10(2 * 3 / 4 * abs(HIGH[1]) * amplitude**3), abs=0.01)
+    for record in (placed, delayed):
+        assert abs(iip3.two_tone(*record[:3]).iip3_dbm - expected) > 1.0
+
+
+def test_sideband_would_bend_the_slope(tmp_path):
+    # Without the delayed record the same levels give a slope far from 3
+    amplitude = tone_power_amplitude(-40)
+    mixing = _sideband_mixing(amplitude, HIGH[1], 2.0)
+    upper, = [iip3.two_tone(*aggressor_pair(2 * amplitude, *HIGH, mixing)[0][:3])]
+    lower, = [iip3.two_tone(*aggressor_pair(amplitude, *HIGH, mixing)[0][:3])]
+    assert abs(iip3.im3_slope(upper, lower) - 3) > 0.3
+
+
+def test_slope_of_2_fails(tmp_path):
+    # A 0.95 GHz product that grows with the square of the tones is not third order
+    _write_iip3(tmp_path)
+    for index, level in enumerate((-34, -40), start=1):
+        amplitude = tone_power_amplitude(level)
+        time, vod, vemf = two_tone(amplitude, 4.0, 0.0,
+                                   extra=lambda t, a=amplitude: 50 * a**2 * np.cos(2 * np.pi * 0.95e9 * t))
+        for suffix, delay in (("", 1e-9), ("_delayed", 6e-9)):
+            write_tran(tmp_path / f"iip3_low_{index}{suffix}.txt", time, vod=vod, vemf=vemf,
+                       vrail=1.8 + 0.01 * clock_ripple(time, delay))
+    code, figures, errors = run_measure("iip3", tmp_path)
+    assert code != 0 and not figures
+    assert "low range: IM3 slope is 2.00 dB/dB, outside 3 +/- 0.5" in errors
+
+
+def test_slope_of_2_fails_in_extrapolation():
+    levels = [iip3.TwoTone(pin, 0.0, 2 * pin, 0.0) for pin in (-34.0, -40.0)]
+    assert iip3.im3_slope(*levels) == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="outside 3"):
+        iip3.extrapolate(*levels)
+
+
+@pytest.mark.parametrize("slope", [2.45, 3.55])
+def test_slope_just_outside_fails(slope):
+    levels = [iip3.TwoTone(pin, 0.0, slope * pin, 0.0) for pin in (-34.0, -40.0)]
+    with pytest.raises(MeasureError, match="IIP3 is not extrapolated"):
+        iip3.extrapolate(*levels)
+
+
+def test_slope_is_fitted_over_every_level():
+    levels = [iip3.TwoTone(pin, 0.0, 3 * pin + offset, 0.0) for pin, offset in ((-28.0, 0.1), (-34.0, -0.2), (-40.0, 0.1))]
+    assert iip3.im3_slope(*levels) == pytest.approx(3.0, abs=1e-9)
 
 
 def test_iip3_is_taken_from_lower_level(tmp_path):
@@ -175,6 +246,47 @@ def test_swapped_levels_fail(tmp_path):
     assert "must hold the higher tone level" in errors
 
 
+def test_missing_delayed_record_fails(tmp_path):
+    _write_iip3(tmp_path)
+    (tmp_path / "iip3_high_2_delayed.txt").unlink()
+    code, figures, errors = run_measure("iip3", tmp_path)
+    assert code != 0 and not figures
+    assert "iip3_high_2_delayed.txt: file not found" in errors
+
+
+def test_delayed_record_with_clock_in_place_fails(tmp_path):
+    _write_iip3(tmp_path)
+    (tmp_path / "iip3_low_1_delayed.txt").write_text((tmp_path / "iip3_low_1.txt").read_text())
+    code, figures, errors = run_measure("iip3", tmp_path)
+    assert code != 0 and not figures
+    assert "iip3_low_1_delayed.txt: the delayed record's 100 MHz rail ripple is 1.000" in errors
+    assert "not half a period later" in errors
+
+
+def test_records_of_different_levels_fail(tmp_path):
+    _write_iip3(tmp_path)
+    (tmp_path / "iip3_high_1_delayed.txt").write_text((tmp_path / "iip3_high_2_delayed.txt").read_text())
+    code, figures, errors = run_measure("iip3", tmp_path)
+    assert code != 0 and not figures
+    assert "iip3_high_1_delayed.txt: the placed and delayed records hold different source tones" in errors
+
+
+def test_delayed_record_on_other_time_points_fails(tmp_path):
+    _write_iip3(tmp_path)
+    placed, delayed = aggressor_pair(tone_power_amplitude(-34), *HIGH, 1e-3, step=5e-12)
+    time, vod, vemf, vrail = delayed
+    write_tran(tmp_path / "iip3_high_1_delayed.txt", time, vod=vod, vemf=vemf, vrail=vrail)
+    code, figures, errors = run_measure("iip3", tmp_path)
+    assert code != 0 and not figures
+    assert "iip3_high_1.txt and iip3_high_1_delayed.txt are not on the same time points" in errors
+
+
+def test_rail_without_clock_ripple_fails():
+    time = np.arange(6001) * 10e-12
+    with pytest.raises(MeasureError, match="no 100 MHz ripple"):
+        iip3.check_half_period(time, np.full(time.size, 1.8), np.full(time.size, 1.8))
+
+
 def test_iip3_of_ngspice_cubic_deck(tmp_path):
     print("running ngspice on iip3_cubic.sp")
     run_ngspice("iip3_cubic.sp", tmp_path)
@@ -186,5 +298,6 @@ def test_iip3_of_ngspice_cubic_deck(tmp_path):
     assert figures["iip3_high_dbm"] == pytest.approx(cubic_iip3_dbm(amplitude, 4, -42.164), abs=0.05)
     assert figures["iip3_low_dbm"] == pytest.approx(cubic_iip3_dbm(amplitude, 2, -6.6667), abs=0.05)
     assert figures["im3_slope_high"] == pytest.approx(3.0, abs=0.01)
+    assert figures["sideband_high_db"] == pytest.approx(20 * np.log10(2.0), abs=0.2)
     assert figures["floor_0g95_dbv"] == pytest.approx(-120.0, abs=0.01)
     assert figures["floor_1g10_dbv"] == pytest.approx(-100.0, abs=0.01)
