@@ -16,7 +16,7 @@ SOURCE_RESISTOR = "xsurroundings.xsource.rsource"
 PART_SUFFIXES = {"1overf", "thermal", "id", "igb", "igd", "igs", "ig", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
                  "rd", "rg", "rs", "flicker", "shot"}
 
-# Groups in the order they are printed; a device takes the first group whose pattern matches its path.
+# Groups in print order. A device joins the first group whose pattern matches its path.
 GROUPS = (
     ("m1", r"xdut\.xcore\.xcg\.xm1\."),
     ("m2", r"xdut\.xcore\.xcs\.xm2\."),

@@ -97,7 +97,7 @@ def one_pole(frequency, gain, pole_hz):
 
 def write_sparam_node(folder, capacitance=600e-15, conductance=20e-3, block=15.1e-12, poles=(3e9, 4e9),
                       gains=(6.5, 6.0), hold_ohms=1e-3, frequency=NODE_FREQUENCY):
-    """Node x driven by 1 A with rfin held at ground through hold_ohms; x carries G and C."""
+    """Node x, with G and C to ground, driven by 1 A while hold_ohms hold rfin at ground."""
     omega = 2 * np.pi * frequency
     rest = conductance + 1j * omega * capacitance
     branch = 1j * omega * block

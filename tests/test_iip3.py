@@ -175,12 +175,12 @@ def test_delayed_record_removes_known_sideband():
         assert abs(iip3.two_tone(*record[:3]).iip3_dbm - expected) > 1.0
 
 
-def test_sideband_would_bend_the_slope(tmp_path):
+def test_sideband_would_bend_the_slope():
     # Without the delayed record the same levels give a slope far from 3
     amplitude = tone_power_amplitude(-40)
     mixing = _sideband_mixing(amplitude, HIGH[1], 2.0)
-    upper, = [iip3.two_tone(*aggressor_pair(2 * amplitude, *HIGH, mixing)[0][:3])]
-    lower, = [iip3.two_tone(*aggressor_pair(amplitude, *HIGH, mixing)[0][:3])]
+    upper = iip3.two_tone(*aggressor_pair(2 * amplitude, *HIGH, mixing)[0][:3])
+    lower = iip3.two_tone(*aggressor_pair(amplitude, *HIGH, mixing)[0][:3])
     assert abs(iip3.im3_slope(upper, lower) - 3) > 0.3
 
 

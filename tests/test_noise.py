@@ -93,8 +93,8 @@ def test_terms_stay_with_their_device(tmp_path, m1, m2):
 
 
 def test_terms_of_ngspice_resistor_deck(tmp_path):
-    # Shunts at the input give Rs/R (Rb 200 ohm 0.25, M1 800 ohm 0.0625); a series resistor R at the
-    # output gives R/(Rs G^2) with G = 20 * 160/210 from the EMF to the differential output.
+    # Shunts at the input give Rs/R (Rb 200 ohm 0.25, M1 800 ohm 0.0625). A series resistor R at the
+    # output gives R/(Rs G^2), with G = 20 * 160/210 from the EMF to the differential output.
     print("running ngspice on noise_terms.sp")
     run_ngspice("noise_terms.sp", tmp_path)
     code, figures, errors = run_measure("noise", tmp_path)
