@@ -27,8 +27,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Power up and keep the last 400 ns on a uniform step
-* The run lasts 2.5 us because the bias settles in about 2 us at slow_cold after a 100 ns ramp.
-tran 10p 2.5u 2.1u 10p
+tran 10p 1u 0.6u 10p
 linearize v(outp) v(outn) v(xsource.emf) v(vdd_pin) i(vidd) v(xdut.x)
 let vod = v(outp) - v(outn)
 let vemf = v(xsource.emf)

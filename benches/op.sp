@@ -54,6 +54,15 @@ foreach load xloadp xloadn
   end
 end
 
+* Print the stage and reference currents
+* The reference branch is the two MN1 units of the bias.
+let i1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let i2 = @m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8[id]*1e3
+let iref = (@m.xdut.xbias.xmn1_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmn1_2.msky130_fd_pr__nfet_01v8[id])*1e6
+echo "op_i1_ma = $&i1"
+echo "op_i2_ma = $&i2"
+echo "op_iref_ua = $&iref"
+
 * Print the nodes
 echo "op_x_v = $&v(xdut.x)"
 echo "op_cg_out_v = $&v(xdut.cg_out)"

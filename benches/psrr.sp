@@ -17,7 +17,7 @@ xaggressor vdd_rail aggressor
 xloadp outp vdd_rail mixer_load
 xloadn outn vdd_rail mixer_load
 
-.save v(vdd_rail) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out) v(xdut.x)
+.save v(vdd_rail) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out) v(xdut.x) v(xdut.xcore.xcs.g2)
 
 .control
 set num_threads=1
@@ -44,8 +44,23 @@ foreach high 1 0
   let vcs = v(xdut.cs_out)
   let vx = v(xdut.x)
   wrdata psrr_{$range}.txt vdd vop von vcg vcs vx
+
+  * Keep the largest ripple on the gate of M2 over the sweep
+  let gate2 = vecmax(db(v(xdut.xcore.xcs.g2)/vdd))
+  set gate2_{$range} = $&gate2
   destroy all
 end
+
+* Print the gate ripple of M2, worst of both ranges
+let gate2_high = $gate2_high
+let gate2_low = $gate2_low
+let gate2_worst = gate2_high
+if gate2_low > gate2_high
+  let gate2_worst = gate2_low
+end
+echo "gate2_ripple_high_db = $&gate2_high"
+echo "gate2_ripple_low_db = $&gate2_low"
+echo "gate2_ripple_max_db = $&gate2_worst"
 .endc
 
 .end

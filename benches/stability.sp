@@ -18,13 +18,12 @@ xloadn outn vdd_rail mixer_load
 
 * Add the three ports
 * An ngspice port keeps its 50 ohm as a DC path, so the outputs are blocked to hold the follower bias.
-* The blocks are 1 nF, because the operating point is found by the transient fallback of ngspice,
-* which leaves a 1 F block uncharged and the followers at 6.9 mA.
+* A 1 uF block is open in the operating point and 0.16 ohm at 1 MHz against the 50 ohm port.
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 portp 0 dc 0 ac 1 portnum 2 z0 50
 vport3 portn 0 dc 0 ac 1 portnum 3 z0 50
-cblockp outp portp 1n
-cblockn outn portn 1n
+cblockp outp portp 1u
+cblockn outn portn 1u
 
 * Every vector is saved, because .save drops the S-parameter vectors.
 .control

@@ -23,11 +23,17 @@ set wr_singlescale
 set wr_vecnames
 
 * Ramp the supply and write the CG source node
-tran 1n 30u
+* The record ends 6 us after VDD reaches 90 %, 1 us past the 5 us the settling row allows.
+tran 1n 15u
 linearize v(vdd_rail) v(xdut.x)
 let vdd = v(vdd_rail)
 let vx = v(xdut.x)
 wrdata startup.txt vdd vx
+
+* Print the supply at which the CG current first reaches half its final value
+* V(x) is I1 times Rb, so half of its final value marks half the current.
+let half = vx[length(vx) - 1]/2
+meas tran vdd_half_v find v(vdd_rail) when v(xdut.x)=half rise=1
 .endc
 
 .end

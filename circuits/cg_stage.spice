@@ -29,9 +29,15 @@ XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 
 
 * replica, one finger of M1 and of M1C over 10 Rb
 * cascoded so the replica sees the same Vds as M1; icg = I1/10
+* 10 Rb is five units of Rb in series, so the ratio holds over the corners and the resistor
+* mismatch stays under a third of that of the 10 um finger
 XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XRr xr vss vss sky130_fd_pr__res_high_po w=1.41 l=10.501
+XRr1 xr xr1 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+XRr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+XRr3 xr2 xr3 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+XRr4 xr3 xr4 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+XRr5 xr4 vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
 
 * replica node bypass, 5 pF
 * the pfet sources of icg carry supply ripple that rises with frequency

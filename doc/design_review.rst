@@ -65,8 +65,8 @@ extracted layout yet.
    * - R9
      - An ngspice port keeps its 50 ohm at DC, which biased the followers at six to seven times their current in the stability bench.
      - moderate
-     - Each output port is DC-blocked in the stability bench by 1 nF, which the transient fallback of the operating point charges (a 1 F block was not).
-     - stability and sparam benches at tt, schematic: follower current 2.6354 and 2.6355 mA, output DC 0.391 V in both. K is at least 469 and abs(delta) at most 0.91 from 1 MHz to 10 GHz at every corner.
+     - Each output port is DC-blocked in the stability bench by 1 uF. The operating point is found by gmin stepping, so the blocks are open at DC, and 1 uF is 0.16 ohm at 1 MHz.
+     - signoff sim of the stability and sparam benches at the four corners, schematic: follower current 2.637 mA and output DC 0.391 V in both at tt, equal in both benches at every corner. K is at least 471 and abs(delta) at most 0.46 from 1 MHz to 10 GHz at every corner.
    * - C1
      - One vcas could not keep both cascodes saturated at 1.71 V and 85 C, because the source of M1 sits at 0.3 to 0.4 V and that of M2 at ground.
      - serious

@@ -9,6 +9,7 @@ operating point by its transient fallback. That fallback never charged the
 1 F blocks of the output ports, so the ports loaded the followers at DC, which
 is the case of finding R9 again.
 
-The blocks are now 1 nF, which the fallback charges, and the stability bench
-again prints 2.6354 mA and 0.391 V at tt. The failed stepping itself is still
-open and stands in the pending list.
+The blocks were then made 1 nF, which the fallback charges, and the stability
+bench again printed 2.6354 mA and 0.391 V at tt. Once the bias was redesigned so
+that gmin stepping reaches the operating point, the blocks went to 1 uF (see
+the note on the operating point).

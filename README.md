@@ -23,7 +23,7 @@ below the high range, and source followers drive the mixer. SENBAL shares its
              +--Cc 5 pF-- M2 (CS, 8.1 mA) --------+
                           gate: replica ics
  cg_out --1 pF-- follower --> outp      cs_out --1 pF-- follower --> outn
- bias: beta multiplier (K = 4) with start-up --> icg, ics, vcas_cg, vcas_cs, vfg, vsf
+ bias: beta multiplier (K = 24) with start-up --> icg, ics, vcas_cg, vcas_cs, vfg, vsf
 ```
 
 ## Results
@@ -110,14 +110,14 @@ sky130_fd_sc_hd inverter chain (inv_2 to inv_16 into 2 pF) switches at
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| op | operating point | gm, gmb, gds, Cgg and Vds margin of M1, M1C, M2, M2C and one follower and sink unit; overdrive and on-resistance of every mixer switch |
+| op | operating point | gm, gmb, gds, Cgg and Vds margin of M1, M1C, M2, M2C and one follower and sink unit; overdrive and on-resistance of every mixer switch; drain currents of M1 and M2 and the reference current of the bias |
 | sparam | .ac, 10 MHz to 3 GHz, both ranges | S11, gain from source EMF to the differential output, range step, output phase error, gains of each path |
 | noise | .noise, high range, source at 290 K | noise figure over the band and at 1 GHz |
 | iip3 | two-tone transient at 1.00 and 1.05 GHz, two levels per range | IIP3 from the product at 0.95 GHz, IM3 slope, tones-off floor |
-| psrr | .ac on the supply, both ranges | gain from the vdd pin to the differential output, ripple at cg_out, cs_out and x |
+| psrr | .ac on the supply, both ranges | gain from the vdd pin to the differential output, ripple at cg_out, cs_out, x and the gate of M2 |
 | stability | three-port .sp with DC-blocked output ports, both ranges, to 10 GHz | smallest Rollett K and largest abs(delta) of the single-ended to differential two-port |
-| startup | 10 us supply ramp, 30 us | settling time of the common-gate current |
-| function | whole circuit from a 100 ns supply ramp, -40 dBm tone at 1 GHz, 2.5 us | gain and power over the last 200 ns |
+| startup | 10 us supply ramp, 15 us | settling time of the common-gate current, and the supply at which it first reaches half its final value |
+| function | whole circuit from a 100 ns supply ramp, -40 dBm tone at 1 GHz, 1 us | gain and power over the last 200 ns |
 
 The noise of a clocked circuit is not simulated, because ngspice devices are
 silent in a transient. The noise figure comes from .noise alone.
