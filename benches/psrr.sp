@@ -42,6 +42,7 @@ foreach high 1 0
   wrdata psrr_{$range}.txt vdd vop von vcg vcs vx vg2
   destroy all
 end
+
 .endc
 
 .end
