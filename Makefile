@@ -1,10 +1,13 @@
 # SENBAL
 SIGNOFF ?= signoff
 PYTHON ?= python3
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: function review test pytest signoff lock clean
+.PHONY: function review layout plot test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -16,13 +19,21 @@ review:
 	$(SIGNOFF) sim signoff/senbal.toml op --corner tt,slow_hot,slow_cold,fast_cold --out build/review/op
 	$(SIGNOFF) sim signoff/senbal.toml function --corner tt,slow_cold --at range_open=1 --out build/review/range_open
 
+# Draw the core in Magic and write build/layout/senbal_core.gds
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+# Redraw the layout plot of the documents
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/senbal_core.gds doc/core_layout.png
+
 # Run the unit tests, then every sign-off configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \

@@ -6,7 +6,6 @@
 XCc1 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCc2 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCc3 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-Xwire g2 vss wire_loads_cs_gate
 
 * input device, 8 mA at 31 uA/um
 * gm2 near 67 mS; its channel noise is the largest term of the noise figure

@@ -4,5 +4,4 @@
 Xcg rfin x cg_out icg vcas_cg vdd vss cg_stage
 Xcs x cs_out ics vcas_cs vdd vss cs_stage
 Xload cg_out cs_out range vdd vss load_switch
-Xwires rfin x cg_out cs_out vss wire_loads_core
 .ends senbal_core

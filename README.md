@@ -30,8 +30,9 @@ below the high range, and source followers drive the mixer. SENBAL shares its
 
 Every figure below is from the schematic (transistors with junction areas and
 estimated wire loads), in the `signoff run` that `.ci/run` made of these
-circuits at the four corners of the specification (verdict SIGNOFF OPEN). None is from an extracted layout or the model
-yet. The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, high R and
+circuits at the four corners of the specification (verdict SIGNOFF OPEN). None is from an extracted layout or the model.
+The benches of `signoff/senbal.toml` now simulate the extracted core instead,
+and the first figures of that are in the Layout section. The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, high R and
 C), slow_cold (ss, 1.71 V, -40 C, high R and C) and fast_cold (ff, 1.89 V,
 -40 C, low R and C).
 
@@ -70,6 +71,44 @@ with their best figures.
 
 SENBAL has no pad, ESD protection or power-down mode.
 
+## Layout
+
+The core (`senbal_core`) is drawn by `layout/core.tcl` in Magic from the kit's
+device generators, with `cg_stage`, `cs_stage` and `load_switch` as subcells
+and plain drawn metal between them. Every device size is in the tables at the
+top of the script. The input capacitor columns sit next to the coupling
+capacitor column, so node x is one short metal4 strap. M1 and M2 are each split
+in two halves round their replicas M1R and M2R, with the cascodes and their
+replicas arranged the same way in the row below, and a dummy at both ends of
+every row. The load units of R1 and R2 are interleaved in one array and the
+low-range branch units in a second one, each with a dummy at both ends, and the
+range switches sit under the branch array. The common-gate output runs along the
+top of the arrays and the common-source output along the bottom, because two
+antiphase tracks side by side couple about 20 fF.
+
+![Core layout](doc/core_layout.png)
+
+`signoff/core.toml` checks the drawn core (DRC, LVS, extraction) and holds one
+row on the core alone: the capacitance from node x to ground, measured by
+`benches/core.sp` from the two-port of rfin and x so that the input
+capacitor's branch is left out. The core is extracted with capacitance only.
+
+| Figure | Extracted | Schematic | Run |
+|---|---|---|---|
+| Core area | 64,526 um2 | | `signoff run signoff/core.toml` |
+| DRC (KLayout deck, Magic full rules), LVS | clean, match | | `signoff run signoff/core.toml` |
+| Capacitance at node x, tt | 649 fF | 664 fF | `signoff run signoff/core.toml`; schematic: the core bench on the commit before the layout |
+| Capacitance at node x, slow_cold | 715 fF | 727 fF | the same |
+| S11, high range, tt | -10.3 dB | -8.9 dB | `signoff sim signoff/senbal.toml sparam --corner tt` |
+| Gain from EMF, high range, tt | 8.8 dB | 9.9 dB | the same |
+| Range step, tt | 4.4 dB | 4.8 dB | the same |
+| Output phase error, tt | 3.9 deg | 5.0 deg | the same |
+
+The schematic figures are from the commit before the layout, with the
+estimated wire loads that the extracted core replaces. The high-range gain loses
+most at 2.4 GHz, where the wiring and the full-length source and drain metal of
+the generator cells add about 17 fF at cg_out and 27 fF at the R1L switch node.
+
 ## Using the project
 
 The project needs the sign-off command `signoff`, ngspice 45, the SKY130 PDK
@@ -81,9 +120,11 @@ under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the core in Magic and writes `build/layout/senbal_core.gds` |
+| `make plot` | redraws `doc/core_layout.png` from that GDS with the klayout module of `$PYTHON_EXE` |
 | `make function` | runs the whole circuit from power-up at tt and prints the gain and power |
 | `make review` | runs the operating-point table at every corner and the whole circuit with the range pin open |
-| `make test` | runs the pytest cases of the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the pytest cases of the measurement code, draws the core, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/senbal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 `make test` is the test command, and `.ci/run` installs what it needs and
@@ -93,11 +134,12 @@ calls it.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block, the core and top-level assemblies, and the wire-load estimates |
+| `circuits/` | one SPICE subcircuit a block, the core and top-level assemblies, and the wire-load estimates of the nets outside the core |
+| `layout/` | the Magic script that draws the core and the script of its plot |
 | `benches/` | the ngspice benches and the bench surroundings in `env.spice` |
 | `measure/` | the Python measurement code that the benches run as their post script |
-| `tests/` | pytest cases of the measurement code; records that the project writes are in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `tests/` | pytest cases of the measurement code; records that the project writes are in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the copy of the locked limits, and the pending list |
 | `doc/` | the design review and one note for each design failure |
 
 ## Benches
@@ -118,12 +160,14 @@ sky130_fd_sc_hd inverter chain (inv_2 to inv_16 into 2 pF) switches at
 | stability | three-port .sp with DC-blocked output ports, both ranges, to 10 GHz | smallest Rollett K and largest abs(delta) of the single-ended to differential two-port |
 | startup | 10 us supply ramp, 30 us | settling time of the common-gate current |
 | function | whole circuit from a 100 ns supply ramp, -40 dBm tone at 1 GHz, 2.5 us | gain and power over the last 200 ns |
+| core | .ac of the core alone, 0.4 to 2.4 GHz, bias from bench sources | capacitance and conductance from node x to ground |
 
 The noise of a clocked circuit is not simulated, because ngspice devices are
 silent in a transient. The noise figure comes from .noise alone.
 
 ## What is not built yet
 
-The core layout, the Verilog-A model and its agreement row, the planted
-faults, the runs at the crossings of the corner ranges and the datasheet are
-not built yet. They stand in `signoff/pending`, with every row not yet met.
+The Verilog-A model and its agreement row, the planted circuit faults, the
+runs at the crossings of the corner ranges and the datasheet are not built
+yet. The op bench reads M1, M1C, M2 and M2C by their schematic device names,
+which the extracted core does not keep, so its headroom rows are not measured. They stand in `signoff/pending`, with every row not yet met.
