@@ -535,8 +535,9 @@ proc draw_cg_stage {} {
     lassign [res_ring cgRb] hx
     rect m1 $x_vss $base1 [expr {[lindex $rdev(cgRb) 0] + $hx}] $base2
     link_rails $rows $x_rails
-    res_ground cgRb 0 -1
-    res_ground cgRb 1 -1
+    for {set unit 0} {$unit < [lindex $res(Rb) 0]} {incr unit} {
+        res_ground cgRb $unit -1
+    }
     res_ground cgRr 0 -1
 
     # Cap array above the channel: Cv1, Cr1, Cg, Cin from left to right
@@ -573,16 +574,15 @@ proc draw_cg_stage {} {
     cap_strap Cr1 [dict get $groups Cr1] $s1 $s2
     cap_strap Cg [dict get $groups Cg] $s1 $s2
     set xbars [source_bars cg $rows $strap]
-    lassign [head cgRb 0 1] hb0
-    lassign [head cgRb 1 1] hb1
-    cap_strap Cin [dict get $groups Cin] $s1 $s2 [concat $xbars $hb0 $hb1]
 
     # Rb tops to x
-    foreach unit {0 1} {
+    for {set unit 0} {$unit < [lindex $res(Rb) 0]} {incr unit} {
         lassign [res_via cgRb $unit 1] hx hy
         stack $hx $strap 3 4
         wire m3 $hx $hy $hx $strap
+        lappend xbars $hx
     }
+    cap_strap Cin [dict get $groups Cin] $s1 $s2 $xbars
 
     # Channel tracks
     set x_cr [lindex [dict get $groups Cr1] 0]
