@@ -989,7 +989,7 @@ proc draw_core {} {
     set x_cg_out $cg_out1
     set x_cs_out [expr {$cs_out0 + $cs_x}]
     lassign $pins(load_switch,cs_entry) x_gap y_entry
-    set ld_x [expr {$x_cs_out - $x_gap}]
+    set ld_x [expr {min($x_cs_out - $x_gap, [lindex $cs 2] + $cs_x - [lindex $ld 2])}]
     set bottom [expr {min([lindex $cg 1], [lindex $cs 1] + $cs_y)}]
     set ld_y [expr {$bottom - 4.0 - [lindex $ld 3]}]
     instance cg_stage cg 0 0
@@ -1009,8 +1009,14 @@ proc draw_core {} {
     stack $x_cg_out $t_cg 2 3
     wire m3 $x_cg_out $cg_bus $x_cg_out $t_cg
     wire m2 $x_cg_out $t_cg $x_land $t_cg 0.45
+    set jog [expr {$y_entry + $ld_y + 1.0}]
+    set x_entry [expr {$x_gap + $ld_x}]
     stack $x_cs_out $cs_bus 2 3
-    wire m3 $x_cs_out $cs_bus $x_cs_out [expr {$y_entry + $ld_y}]
+    stack $x_cs_out $jog 2 3
+    stack $x_entry $jog 2 3
+    wire m3 $x_cs_out $cs_bus $x_cs_out $jog
+    wire m2 $x_cs_out $jog $x_entry $jog 0.45
+    wire m3 $x_entry $jog $x_entry [expr {$y_entry + $ld_y}]
 
     # vss: stage base rails to each other and to the load's bus
     lassign $pins(cg_stage,base) cg_base cg_left cg_right
@@ -1048,12 +1054,13 @@ proc draw_core {} {
 proc main {} {
     global out
     file mkdir $out
-    draw_cg_stage
-    draw_cs_stage
-    draw_load_switch
-    draw_core
+    foreach cell {cg_stage cs_stage load_switch core} {
+        draw_$cell
+        puts "layout: drew $cell"
+    }
     load senbal_core
     gds write $out/senbal_core.gds
+    puts "layout: wrote $out/senbal_core.gds"
 }
 
 main

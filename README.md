@@ -95,19 +95,19 @@ capacitor's branch is left out. The core is extracted with capacitance only.
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
-| Core area | 64,526 um2 | | `signoff run signoff/core.toml` |
+| Core area | 57,657 um2 (329.4 x 175.0 um) | | `signoff run signoff/core.toml` |
 | DRC (KLayout deck, Magic full rules), LVS | clean, match | | `signoff run signoff/core.toml` |
 | Capacitance at node x, tt | 649 fF | 664 fF | `signoff run signoff/core.toml`; schematic: the core bench on the commit before the layout |
 | Capacitance at node x, slow_cold | 715 fF | 727 fF | the same |
 | S11, high range, tt | -10.3 dB | -8.9 dB | `signoff sim signoff/senbal.toml sparam --corner tt` |
 | Gain from EMF, high range, tt | 8.8 dB | 9.9 dB | the same |
 | Range step, tt | 4.4 dB | 4.8 dB | the same |
-| Output phase error, tt | 3.9 deg | 5.0 deg | the same |
+| Output phase error, tt | 3.5 deg | 5.0 deg | the same |
 
 The schematic figures are from the commit before the layout, with the
 estimated wire loads that the extracted core replaces. The high-range gain loses
 most at 2.4 GHz, where the wiring and the full-length source and drain metal of
-the generator cells add about 17 fF at cg_out and 27 fF at the R1L switch node.
+the generator cells add about 16 fF at cg_out and 27 fF at the R1L switch node.
 
 ## Using the project
 
