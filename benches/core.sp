@@ -10,12 +10,15 @@ SENBAL core capacitance at node x
 * Device under test
 xdut rfin x cg_out cs_out icg ics vcas_cg vcas_cs vdd vdd 0 senbal_core
 
-* Supply, bias currents and cascode levels of the bias block at tt, loads
+* Supply, then the bias block's outputs at tt: 9 and 25 units of 12.5 uA and the
+* cascode levels from an operating point of the whole circuit on the schematic
 vsupply vdd 0 {vdd}
 iicg vdd icg 112.5u
 iics vdd ics 312.5u
 vcas_cg vcas_cg 0 1.40
 vcas_cs vcas_cs 0 1.18
+
+* Output loads
 cload_cg cg_out 0 100f
 cload_cs cs_out 0 100f
 
