@@ -541,7 +541,10 @@ proc draw_cg_stage {} {
     res_ground cgRr 0 -1
 
     # Cap array above the channel: Cv1, Cr1, Cg, Cin from left to right
-    set top [expr {max($at2, 0.6 + $rl + 5.46)}]
+    set top $at2
+    foreach key {Rb Rr Rg1} {
+        set top [expr {max($top, 0.6 + [lindex $res($key) 2] + 5.46)}]
+    }
     set grid [expr {$top + 8.5}]
     set strap [expr {$grid - 2.1}]
     set tracks {}
