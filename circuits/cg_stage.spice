@@ -25,12 +25,12 @@ XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=123
 
 * cascode, 18 uA/um
 * narrow enough to keep cg_out near 100 fF, wide enough for the vcas headroom
-XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3
+XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 
 * replica, one finger of M1 and of M1C over 10 Rb
 * cascoded so the replica sees the same Vds as M1; icg = I1/10
 XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XRr xr vss vss sky130_fd_pr__res_high_po w=1.41 l=10.501
 
 * replica node bypass, 5 pF

@@ -5,21 +5,20 @@
 * coupling from x, bottom plates on the gate side
 XCc1 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCc2 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-XCc3 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 Xwire g2 vss wire_loads_cs_gate
 
 * input device, 8 mA at 31 uA/um
 * gm2 near 67 mS; its channel noise is the largest term of the noise figure
-XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.15 nf=26 ad=37.7 as=40.6 pd=268 ps=288
+XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=24 ad=43.5 as=47.0 pd=336 ps=363
 
 * cascode with its own gate level, since the source of M2 is at ground
 * L 0.3 raises its gm/gds to about 25 for supply rejection; the width keeps vdsat near 0.17 V
 * and its drain capacitance balances the cs_out pole against cg_out
-XM2C cs_out vcas d2 vss sky130_fd_pr__nfet_01v8 w=360 l=0.3 nf=36 ad=52.2 as=55.1 pd=371 ps=391
+XM2C cs_out vcas d2 vss sky130_fd_pr__nfet_01v8 w=240 l=0.3 nf=24 ad=34.8 as=37.7 pd=250 ps=270
 
 * replica, one 10 um finger of M2 and 1/26 of M2C; ics = I2/26
-XM2R d2r ics vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XM2RC ics vcas d2r vss sky130_fd_pr__nfet_01v8 w=13.85 l=0.3 nf=1 ad=4.02 as=4.02 pd=28.3 ps=28.3
+XM2R d2r ics vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 nf=1 ad=3.9 as=3.9 pd=27.6 ps=27.6
+XM2RC ics vcas d2r vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * replica node bypass, 5 pF
 XCr1 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28

@@ -20,10 +20,13 @@ XR2_8 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2_9 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2_10 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 
-* low-range branches, equal to each load
+* low-range branches, each unit count short of its load by the switch Ron
+* A switch at about 25 % of the branch costs a third of the width of one at 9 %,
+* so the off branch loads cg_out and cs_out with a third of the junction.
 XR1L_1 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR1L_2 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR1L_3 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
+XR1L_4 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2L_1 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2L_2 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2L_3 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
@@ -34,11 +37,13 @@ XR2L_7 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2L_8 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2L_9 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XR2L_10 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
+XR2L_11 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
+XR2L_12 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
+XR2L_13 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 
-* range switches at vdd, widths in the ratio R1/R2
-* Ron near 9 % of each branch sets a 5.7 dB step; the drain junction sits behind the branch resistor
-XMS1 s1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=103 ps=103
-XMS2 s2 gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=309 ps=329
+* range switches at vdd, widths in the ratio of their Ron shares
+XMS1 s1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.6 as=5.8 pd=37 ps=47 ; 108 ohm, R1L + Ron = R1
+XMS2 s2 gate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=19.7 pd=126 ps=139 ; 29 ohm, R2L + Ron = R2
 
 * pin filter, capacitor returned to vdd
 XRf range gate vss sky130_fd_pr__res_high_po w=0.69 l=41.286

@@ -8,9 +8,9 @@ Ccg cg_out vss 20f
 Ccs cs_out vss 20f
 .ends wire_loads_core
 
-* Bottom plates of the 5.04 pF coupling capacitor on the common-source gate
+* Bottom plates of the 3.36 pF coupling capacitor on the common-source gate
 .subckt wire_loads_cs_gate g vss
-Cg g vss 86f
+Cg g vss 57f
 .ends wire_loads_cs_gate
 
 * Bottom plates of the 1 pF follower couplings on the follower gates
