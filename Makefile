@@ -16,7 +16,7 @@ function:
 # Run the design-review records: the operating-point table at every corner,
 # and the whole circuit with the range pin left open
 review:
-	$(SIGNOFF) sim signoff/senbal.toml op --corner tt,slow_hot,slow_cold,fast_cold --out build/review/op
+	$(SIGNOFF) sim signoff/dc.toml op --corner tt,slow_hot,slow_cold,fast_cold --out build/review/op
 	$(SIGNOFF) sim signoff/senbal.toml function --corner tt,slow_cold --at range_open=1 --out build/review/range_open
 
 # Draw the core in Magic and write build/layout/senbal_core.gds
