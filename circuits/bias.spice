@@ -264,14 +264,12 @@ XMPcsC_50 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as
 * Set and filter vcas_cg
 * The cascode bypass in the stage (5 pF) does the filtering, so the series resistor is small
 * and vcas_cg settles within the power-up of the function bench.
-XMPvcg_1 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPvcg_2 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPvcg_3 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPvcg_4 mid_vcg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPvcgC_1 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPvcgC_2 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPvcgC_3 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPvcgC_4 level_cg cas_p mid_vcg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The source has no cascode, because level_cg sits within 0.25 V of a 1.71 V supply at
+* 85 C, where a cascoded pair went into triode and passed -15 dB of the ripple.
+XMPvcg_1 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPvcg_2 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPvcg_3 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPvcg_4 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNcg1 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNcg2 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcg source_cg vss vss sky130_fd_pr__res_high_po w=1.41 l=39.331 ; 9.35 kohm, 50 mV per kohm
