@@ -4,26 +4,28 @@
 array set fet {
     M1   {10 10 0.15}
     M1R  {1 10 0.15}
-    M1C  {6 10 0.15}
-    M1RC {1 6 0.15}
-    M2   {26 10 0.15}
-    M2R  {1 10 0.15}
-    M2C  {36 10 0.3}
-    M2RC {1 13.85 0.3}
-    MS1  {9 10 0.15}
-    MS2  {30 10 0.15}
+    M1C  {4 10 0.15}
+    M1RC {1 4 0.15}
+    M2   {24 13.5 0.15}
+    M2R  {2 13.5 0.15}
+    M2C  {24 10 0.3}
+    M2RC {2 10 0.3}
+    MS1  {4 8 0.15}
+    MS2  {12 10 0.15}
     MPU  {1 0.42 8}
 }
 
 # Poly resistors: parallel units, width and length (um)
 array set res {
     Rb  {2 5.73 8.236}
-    Rr  {1 1.41 10.501}
+    Rr  {5 5.73 8.236}
     Rg1 {1 0.69 20.086}
-    Rg2 {1 0.69 41.286}
+    Rg2 {1 0.69 20.086}
     Rf  {1 0.69 41.286}
     R1  {3 2.85 10.14}
     R2  {10 2.85 10.14}
+    R1L {4 2.85 10.14}
+    R2L {13 2.85 10.14}
 }
 
 # MIM capacitors: units, width and length (um)
@@ -32,7 +34,7 @@ array set cap {
     Cg  {6 30 28}
     Cr1 {3 30 28}
     Cv1 {3 30 28}
-    Cc  {3 30 28}
+    Cc  {2 30 28}
     Cr2 {3 30 28}
     Cv2 {3 30 28}
     Cf  {1 30 30}
@@ -520,7 +522,7 @@ proc draw_cg_stage {} {
     set x_rails [expr {$left - 0.8}]
     set x_vcas [expr {$left - 2.0}]
     lassign $res(Rr) n rw rl
-    set half [expr {$rw / 2.0 + 0.65}]
+    set half [expr {($n * $rw + ($n - 1) * 0.48) / 2.0 + 0.65}]
     set x_rr [expr {$x_vcas - 1.5 - $half}]
     resistor cgRr Rr $x_rr [expr {0.6 + $rl / 2.0 + 2.73}]
     set x_g [expr {$x_rr - $half - 1.2}]
@@ -538,7 +540,16 @@ proc draw_cg_stage {} {
     for {set unit 0} {$unit < [lindex $res(Rb) 0]} {incr unit} {
         res_ground cgRb $unit -1
     }
-    res_ground cgRr 0 -1
+
+    # Rr units in series, xr at the top of the last unit
+    set n [lindex $res(Rr) 0]
+    for {set unit [expr {$n - 1}]} {$unit > 0} {incr unit -1} {
+        set end [expr {($n - 1 - $unit) % 2 ? 1 : -1}]
+        lassign [head cgRr $unit $end] x1 hy
+        lassign [head cgRr [expr {$unit - 1}] $end] x2
+        rect m1 $x2 [expr {$hy - 0.3}] $x1 [expr {$hy + 0.3}]
+    }
+    res_ground cgRr 0 [expr {$n % 2 ? -1 : 1}]
 
     # Cap array above the channel: Cv1, Cr1, Cg, Cin from left to right
     set top $at2
@@ -592,7 +603,7 @@ proc draw_cg_stage {} {
     set x_cg [lindex [dict get $groups Cg] 0]
     set x_cv [lindex [dict get $groups Cv1] 0]
     lassign [head cgRg 0 1] x_rgt
-    lassign [head cgRr 0 1] x_rrt
+    lassign [head cgRr [expr {[lindex $res(Rr) 0] - 1}] 1] x_rrt
     wire m2 $x_cr $t_icg $slot_right $t_icg 0.6
     wire m2 $x_cg $t_g $x_g $t_g 0.6
     wire m2 $x_cv $t_vcas $x_vcas $t_vcas 0.6
@@ -612,7 +623,7 @@ proc draw_cg_stage {} {
     set ya [dict get $rows A y]
     stack $slot_left $t_xr 2 3
     wire m3 $slot_left [expr {$ya + 0.7}] $slot_left $t_xr
-    lassign [res_via cgRr 0 1] hx hy
+    lassign [res_via cgRr [expr {[lindex $res(Rr) 0] - 1}] 1] hx hy
     stack $hx $t_xr 2 3
     wire m3 $hx $hy $hx $t_xr
 
@@ -716,7 +727,11 @@ proc draw_cs_stage {} {
     set x_cr [lindex [dict get $groups Cr2] 0]
     set x_cv [lindex [dict get $groups Cv2] 0]
     wire m2 [expr {min($slot_right, $x_cr, $x_ics)}] $t_ics [expr {max($slot_right, $x_cr, $x_ics)}] $t_ics 0.6
-    strap_drop $x_cr $strap $t_ics
+    set x_drop $x_cr
+    foreach x [list $slot_right $x_ics] {
+        if {abs($x - $x_cr) < 1.0} {set x_drop $x}
+    }
+    strap_drop $x_drop $strap $t_ics
     stack $slot_right $t_ics 2 3
     wire m3 $slot_right [dict get $rows exit] $slot_right $t_ics
     lassign [res_via csRg 0 1] hx hy
@@ -765,36 +780,40 @@ proc draw_load_switch {} {
     global cap res fet rdev dev pins gap_dummy
     load load_switch
     lassign $res(R1) n1 rw rl
-    lassign $res(R2) n2
+    set pitch [expr {$rw + 0.48}]
 
-    # Unit order: R1 units spread evenly among R2 units, dummies at both ends
-    set total [expr {$n1 + $n2}]
-    set roles [lrepeat $total 2]
-    for {set i 0} {$i < $n1} {incr i} {
-        lset roles [expr {int(round(($i + 0.5) * $total / double($n1) - 0.5))}] 1
+    # Unit order: cg_out units spread evenly among cs_out units, dummies at both ends
+    foreach array {ldA ldB} keys {{R1 R2} {R1L R2L}} {
+        lassign $keys k1 k2
+        set n1 [lindex $res($k1) 0]
+        set total [expr {$n1 + [lindex $res($k2) 0]}]
+        set order [lrepeat $total 2]
+        for {set i 0} {$i < $n1} {incr i} {
+            lset order [expr {int(round(($i + 0.5) * $total / double($n1) - 0.5))}] 1
+        }
+        set roles($array) [concat d $order d]
+        set count($array) [llength $roles($array)]
+        set half($array) [expr {($count($array) * $rw + ($count($array) - 1) * 0.48) / 2.0 + 0.65}]
+        set ones($array) [lsearch -all $roles($array) 1]
+        set twos($array) [lsearch -all $roles($array) 2]
     }
-    set roles [concat d $roles d]
-    set units [llength $roles]
 
     # Main loads on the left, low-range branches on the right. The common-gate
     # output runs along the top and the common-source output along the bottom,
     # both outside the guard rings, because side by side the two antiphase
     # tracks couple about 20 fF.
-    set half [expr {($units * $rw + ($units - 1) * 0.48) / 2.0 + 0.65}]
     set ry [expr {$rl / 2.0 + 2.73}]
-    set xb [expr {2 * $half + 2.0}]
-    set x_gap [expr {$half + 1.0}]
-    resistor ldA R1 0 0 0 $units
-    resistor ldB R1 $xb 0 0 $units
+    set xb [expr {$half(ldA) + 2.0 + $half(ldB)}]
+    set x_gap [expr {$half(ldA) + 1.0}]
+    resistor ldA R1 0 0 0 $count(ldA)
+    resistor ldB R1 $xb 0 0 $count(ldB)
     set inner [expr {$rl / 2.0 + 0.05}]
     set outer_top [expr {$ry + 0.5}]
     set outer_bottom [expr {$ry + 1.3}]
-    set ones [lsearch -all $roles 1]
-    set twos [lsearch -all $roles 2]
 
     foreach array {ldA ldB} {
-        for {set i 0} {$i < $units} {incr i} {
-            set role [lindex $roles $i]
+        for {set i 0} {$i < $count($array)} {incr i} {
+            set role [lindex $roles($array) $i]
             if {$role eq "d"} {
                 res_ground $array $i 1
                 res_ground $array $i -1
@@ -815,17 +834,17 @@ proc draw_load_switch {} {
             }
         }
     }
-    track 1 $outer_top [list ldA [lindex $ones 0]] [list ldB [lindex $ones end]]
-    track -1 $outer_bottom [list ldA [lindex $twos 0]] [list ldB [lindex $twos end]]
-    track 1 $inner [list ldA [lindex $twos 0]] [list ldA [lindex $twos end]]
-    track -1 $inner [list ldA [lindex $ones 0]] [list ldA [lindex $ones end]]
-    track 1 $inner [list ldB [lindex $twos 0]] [list ldB [lindex $twos end]]
-    track -1 $inner [list ldB [lindex $ones 0]] [list ldB [lindex $ones end]]
+    track 1 $outer_top [list ldA [lindex $ones(ldA) 0]] [list ldB [lindex $ones(ldB) end]]
+    track -1 $outer_bottom [list ldA [lindex $twos(ldA) 0]] [list ldB [lindex $twos(ldB) end]]
+    foreach array {ldA ldB} {
+        track 1 $inner [list $array [lindex $twos($array) 0]] [list $array [lindex $twos($array) end]]
+        track -1 $inner [list $array [lindex $ones($array) 0]] [list $array [lindex $ones($array) end]]
+    }
 
     # Main loads' vdd ends out to the left
-    set x_vdd [expr {-$half - 1.0}]
-    lassign [head ldA [lindex $twos 0] 1] x1
-    lassign [head ldA [lindex $ones 0] 1] x2
+    set x_vdd [expr {-$half(ldA) - 1.0}]
+    lassign [head ldA [lindex $twos(ldA) 0] 1] x1
+    lassign [head ldA [lindex $ones(ldA) 0] 1] x2
     rect m2 [expr {$x_vdd - 0.3}] $inner $x1 [expr {$inner + 0.45}]
     rect m2 [expr {$x_vdd - 0.3}] [expr {-$inner - 0.45}] $x2 [expr {-$inner}]
 
@@ -840,29 +859,36 @@ proc draw_load_switch {} {
     lassign [head ldA 0 -1] xa0
     lassign [head ldB 0 -1] xb0
 
-    # Range switches under the branches, drains up to the branch tracks
+    # Range switches under the branches, bottom edges aligned, drains up to the
+    # branch tracks between two resistor heads
     lassign $fet(MS2) nf2 sw sl
-    lassign $fet(MS1) nf1
+    lassign $fet(MS1) nf1 sw1
     set h2 [half_width $nf2 $sl]
     set h1 [half_width $nf1 $sl]
     set sry [expr {$sw / 2.0 + 0.915}]
     set ys [expr {$vss1 - 2.7 - $sry}]
     set xs2 [expr {$xb0 + $h2}]
     set xs1 [expr {$xs2 + $h2 + $gap_dummy + $h1}]
+    set slot [expr {ceil(($xs1 - $xb0) / $pitch - 0.5)}]
+    set xs1 [expr {$xb0 + ($slot + 0.5) * $pitch}]
+    set slot [expr {round(($xs2 - $xb0) / $pitch - 0.5)}]
+    set drops [list [expr {$xb0 + ($slot + 0.5) * $pitch}] $xs1]
     mos ldMS2 pfet $xs2 $ys $nf2 $sw $sl
-    mos ldMS1 pfet $xs1 $ys $nf1 $sw $sl
+    mos ldMS1 pfet $xs1 [expr {$ys - ($sw - $sw1) / 2.0}] $nf1 $sw1 $sl
     rect nwell [expr {$xs2 - $h2 - 0.18}] [expr {$ys - $sry - 0.18}] [expr {$xs1 + $h1 + 0.18}] [expr {$ys + $sry + 0.18}]
     set u1 [expr {$sw / 2.0 - 1.3}]
     set u2 [expr {$sw / 2.0 - 0.2}]
-    set drops [list [expr {$xs2 + $h2 / 2}] $xs1]
     foreach name {ldMS2 ldMS1} band [list $inner [expr {-$inner - 0.45}]] x $drops {
-        columns $name 1 $u1 $u2
-        columns $name 0 [expr {-$u2}] [expr {-$u1}]
+        lassign $dev($name) type xd yd nf wd
+        set d1 [expr {$wd / 2.0 - 1.3}]
+        set d2 [expr {$wd / 2.0 - 0.2}]
+        columns $name 1 $d1 $d2
+        columns $name 0 [expr {-$d2}] [expr {-$d1}]
         set first [expr {[column $name 0] - 0.2}]
-        set last [expr {[column $name [lindex $dev($name) 3]] + 0.2}]
-        rect m2 $first [expr {$ys + $u1}] $last [expr {$ys + $u2}]
+        set last [expr {[column $name $nf] + 0.2}]
+        rect m2 $first [expr {$yd + $d1}] $last [expr {$yd + $d2}]
         set from [expr {$band + 0.225}]
-        set to [expr {$ys + ($u1 + $u2) / 2}]
+        set to [expr {$yd + ($d1 + $d2) / 2}]
         stack $x $from 2 3
         stack $x $to 2 3
         wire m3 $x $from $x $to
@@ -883,7 +909,7 @@ proc draw_load_switch {} {
 
     # Pin filter capacitor to the right, bottom plate on vdd
     lassign $cap(Cf) cu cw cl
-    set xcf [expr {$xb + $half + 2.0 + $cw / 2.0 + 0.93}]
+    set xcf [expr {$xb + $half(ldB) + 2.0 + $cw / 2.0 + 0.93}]
     set ycf [expr {$ry - $cl / 2.0 - 0.2}]
     place ldCf sky130_fd_pr__cap_mim_m3_1 $xcf $ycf 0 w $cw l $cl
     set y_cf [expr {$ycf - $cl / 2.0 - 2.5}]
@@ -915,7 +941,7 @@ proc draw_load_switch {} {
     wire m2 $c1 $ys $c1 $track
 
     # vss rail above the switches, out to the pull-up gate
-    rect m1 [expr {-$half}] $vss1 [expr {$xpu + 0.4}] $vss2
+    rect m1 [expr {-$half(ldA)}] $vss1 [expr {$xpu + 0.4}] $vss2
     stack $xpu [expr {($vss1 + $vss2) / 2}] 1 2
     wire m2 $xpu [expr {$ypg + 0.3}] $xpu [expr {($vss1 + $vss2) / 2}]
 
@@ -933,8 +959,8 @@ proc draw_load_switch {} {
     stack $xcb $vdd_bus 2 3
     wire m3 $xcb $vdd_bus $xcb [expr {$ycf - $cl / 2.0 + 0.5}] 0.6
     wire m2 $x_vdd [expr {$inner + 0.225}] $x_vdd $vdd_bus 0.6
-    wire m1 [expr {-$half + 1.0}] $vss1 [expr {-$half + 1.0}] $vss_bus 0.6
-    stack [expr {-$half + 1.0}] $vss_bus 1 2
+    wire m1 [expr {-$half(ldA) + 1.0}] $vss1 [expr {-$half(ldA) + 1.0}] $vss_bus 0.6
+    stack [expr {-$half(ldA) + 1.0}] $vss_bus 1 2
 
     # Pin filter resistor below the buses, its gate end under Cf
     lassign $res(Rf) n fw fl
@@ -948,8 +974,8 @@ proc draw_load_switch {} {
     lassign [res_via ldRf 0 -1 2] hx hy
 
     pin load_switch range m2 $hx $hy
-    lassign [head ldA [lindex $ones 0] 1] x1
-    lassign [head ldB [lindex $ones end] 1] x2
+    lassign [head ldA [lindex $ones(ldA) 0] 1] x1
+    lassign [head ldB [lindex $ones(ldB) end] 1] x2
     pin load_switch cg_out m2 $x1 [expr {$outer_top + 0.225}]
     pin load_switch cs_out m2 $x_gap [expr {-$outer_bottom - 0.225}]
     pin load_switch vdd m2 $xmin $vdd_bus
