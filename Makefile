@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: function review layout plot test pytest signoff lock clean
+.PHONY: function review layout plot crossings test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -54,3 +54,7 @@ lock:
 
 clean:
 	rm -rf build
+
+# Run the shortest benches at the crossings of the corner ranges
+crossings:
+	$(SIGNOFF) sim signoff/crossings/crossings.toml op sparam startup --schematic --samples 0 -j 4 --out build/crossings

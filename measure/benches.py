@@ -1,5 +1,6 @@
 """Bench records to figures"""
 
+import re
 import sys
 
 import numpy as np
@@ -119,11 +120,19 @@ def measure_noise(folder):
     print(f"read noise_terms.raw: {len(terms_record.scale)} points, {len(terms_record.vectors)} vectors",
           file=sys.stderr)
 
+    # Find the core devices by their nets when the core is extracted
+    extracted = ()
+    cells = folder / "cells.spice"
+    if cells.exists() and re.search(r"^\.subckt\s+senbal_core\b", cells.read_text(), re.M | re.I) \
+            and not re.search(r"^x\w*\s.*\bcg_stage\s*$", cells.read_text(), re.M | re.I):
+        extracted = noise.core_groups(cells.read_text())
+        print(f"cells.spice: extracted core, {len(extracted)} devices grouped by their nets", file=sys.stderr)
+
     def split():
         for vector in terms_record.vectors.values():
             if np.iscomplexobj(vector):
                 raise MeasureError("noise vectors are complex, but noise densities are real")
-        terms = noise.factor_terms(terms_record.vectors)
+        terms = noise.factor_terms(terms_record.vectors, extracted)
         return {f"nf_term_{group}_{label}": float(terms[group][point_at(terms_record.scale, hertz)])
                 for label, hertz in (("1ghz", 1e9), ("2g4", 2.4e9)) for group in terms}
 

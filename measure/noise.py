@@ -29,6 +29,40 @@ GROUPS = (
 )
 CLOSURE_TOLERANCE = 1e-3
 
+# Nets that pick out the main devices of an extracted core, whose instances Magic numbers
+CORE_NETS = (
+    ("m1", "nfet", lambda nodes: nodes[1] == "xcg_g" and nodes[2] == "x"),
+    ("m2", "nfet", lambda nodes: nodes[1] == "xcs_g2" and nodes[2] == "vss"),
+    ("rb", "res", lambda nodes: set(nodes[:2]) == {"x", "vss"}),
+    ("r1", "res", lambda nodes: set(nodes[:2]) == {"vdd", "cg_out"}),
+    ("r2", "res", lambda nodes: set(nodes[:2]) == {"vdd", "cs_out"}),
+)
+
+
+def core_groups(cells_text, instance="xdut.xcore"):
+    """Group patterns for the devices of an extracted senbal_core, found by the nets they join."""
+    body = re.search(r"^\.subckt\s+senbal_core\b.*?$(.*?)^\.ends", cells_text, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError("cells.spice holds no senbal_core subcircuit")
+    groups = []
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next((field.lower() for field in fields[1:] if field.lower().startswith("sky130_fd_pr__")), "")
+        nodes = [field.lower() for field in fields[1:fields.index(next(f for f in fields if f.lower() == model))]] \
+            if model else []
+        kind = "nfet" if "nfet" in model else "res" if "res_" in model else ""
+        for name, wanted, test in CORE_NETS:
+            if kind == wanted and len(nodes) >= 2 and test(nodes):
+                groups.append((name, re.escape(f"{instance}.{fields[0].lower()}.")))
+                break
+    found = {name for name, _ in groups}
+    missing = [name for name, _, _ in CORE_NETS if name not in found]
+    if missing:
+        raise MeasureError(f"the extracted core has no device on the nets of {', '.join(missing)}")
+    return tuple(groups)
+
 
 def noise_figure_db(inoise):
     """Noise figure from the input-referred noise density (V/sqrt(Hz)) with the source at 290 K."""
@@ -60,9 +94,11 @@ def device_densities(vectors):
     return devices
 
 
-def factor_terms(vectors):
+def factor_terms(vectors, extracted=()):
     """Noise factor term of each group: its output noise power over the source resistor's."""
     devices = device_densities(vectors)
+    groups = tuple(extracted) + GROUPS
+    named = list(dict.fromkeys(name for name, _ in GROUPS))
     if SOURCE_RESISTOR not in devices:
         raise MeasureError(f"source resistor {SOURCE_RESISTOR} has no noise vector")
     source = devices.pop(SOURCE_RESISTOR)**2
@@ -70,13 +106,14 @@ def factor_terms(vectors):
         raise MeasureError("source resistor noise is zero, so no noise factor term is defined")
 
     # Sort every device into its group
-    terms = {name: np.zeros_like(source) for name, _ in GROUPS}
+    terms = {name: np.zeros_like(source) for name in named}
     for path, density in devices.items():
-        group = next((name for name, pattern in GROUPS if re.match(pattern, path)), None)
+        group = next((name for name, pattern in groups if re.match(pattern, path)), None)
         if group is None:
             raise MeasureError(f"noise source '{path}' lies outside xdut and xsurroundings")
         terms[group] = terms[group] + density**2 / source
-    empty = [name for name, pattern in GROUPS[:6] if not any(re.match(pattern, path) for path in devices)]
+    empty = [name for name, _ in GROUPS[:6]
+             if not any(re.match(pattern, path) for group, pattern in groups if group == name for path in devices)]
     if empty:
         raise MeasureError(f"no device matched the group(s) {', '.join(empty)}; the device names differ from "
                            "the schematic (run the noise bench on the schematic for the terms)")

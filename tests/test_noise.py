@@ -5,6 +5,7 @@ import pytest
 
 from measure.benches import measure_noise
 from measure.errors import MeasureError
+from measure import noise
 from measure.noise import factor_terms, noise_figure_db
 from measure.rawfile import read_raw
 from records import (AC_FREQUENCY, NOISE_TERMS, edit_line, run_measure, run_ngspice, write_noise_terms,
@@ -172,3 +173,35 @@ def test_other_plot_fails(tmp_path):
     write_raw(tmp_path / "noise_terms.raw", "frequency", [1e9], {"inoise_total": [1e-9]}, plotname="Integrated Noise")
     with pytest.raises(MeasureError, match="plot is 'Integrated Noise'"):
         read_raw(tmp_path / "noise_terms.raw", plotname="Noise Spectral Density Curves")
+
+
+EXTRACTED_CORE = """.subckt senbal_core rfin x cg_out cs_out icg ics vcas_cg vcas_cs range vdd vss
+X0 xcs_d2 xcs_g2 vss vss sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=3.1 ps=20.62 w=13.5 l=0.15
+X1 xcg_d1 xcg_g x vss sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=3.1 ps=20.62 w=10 l=0.15
+X2 x vss vss sky130_fd_pr__res_high_po_5p73 l=8.236
+X3 vdd cg_out vss sky130_fd_pr__res_high_po_2p85 l=10.14
+X4 cs_out vdd vss sky130_fd_pr__res_high_po_2p85 l=10.14
+X5 xcg_d1r icg xcg_xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+C0 x vss 25f
+.ends senbal_core
+"""
+
+
+def test_extracted_core_grouped_by_nets():
+    print("grouping an extracted core by its nets")
+    groups = dict((pattern, name) for name, pattern in noise.core_groups(EXTRACTED_CORE))
+    assert groups == {r"xdut\.xcore\.x0\.": "m2", r"xdut\.xcore\.x1\.": "m1", r"xdut\.xcore\.x2\.": "rb",
+                      r"xdut\.xcore\.x3\.": "r1", r"xdut\.xcore\.x4\.": "r2"}
+
+
+def test_extracted_core_without_m1_fails():
+    print("refusing an extracted core with no device on the M1 nets")
+    text = EXTRACTED_CORE.replace("X1 xcg_d1 xcg_g x", "X1 xcg_d1 xcg_g xcg_y")
+    with pytest.raises(MeasureError, match="m1"):
+        noise.core_groups(text)
+
+
+def test_garbled_cells_fail():
+    print("refusing cells.spice with no core")
+    with pytest.raises(MeasureError, match="senbal_core"):
+        noise.core_groups("* nothing here\n")
