@@ -37,7 +37,9 @@ signoff: layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
+		start=$$(date +%s); \
 		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		echo "make: $$config took $$(( $$(date +%s) - start )) s wall"; \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

@@ -1,18 +1,16 @@
 Common-source cascode headroom at slow_hot
 ==========================================
 
-This failure is still open. In the sign-off run (schematic) slow_hot misses
-the range step (3.98 dB), the high-range gain (8.18 dB), the noise figure
-(5.91 dB) and the supply rejection (-20.5 dB), and the balance of the two
-paths moves to 0.72 dB in the high range. The op bench shows the cause. At
-1.71 V and 85 C the load drop I2 R2 is 1.13 V, because the high resistor
+At 1.71 V and 85 C the load drop I2 R2 was 1.13 V, because the high resistor
 corner raises R2 by 14 % while the constant-gm current falls by only 6 %.
-cs_out then sits at 0.55 V, and M2C keeps only 39 mV above vdsat.
+cs_out sat at 0.55 V, and M2C kept only 39 mV above vdsat. That cost the range
+step, the gain and the supply rejection at slow_hot.
 
-Two changes were tried and kept. Widening M2C from 260 to 360 um lowered its
-vdsat and brought the phase error at 2.4 GHz down to 6.9 degrees at worst.
-Lowering vcas_cs by 30 mV gave M2 121 mV of margin at slow_hot. Neither freed
-enough for M2C, because the two devices share the same 0.55 V. The row
-headroom_m2c holds the case, and the fix belongs to the next corner work. It
-will take a smaller I2 R2 at the high resistor corner or less vdsat in M2,
-with the gain kept by the common-gate side.
+The drop is fixed by the gain and by gm/Id, since I2 R2 = A_CS / (gm/Id). M2
+is now 24 fingers of 13.5 um at 7.5 mA (23 uA/um) in place of 26 fingers of
+10 um at 8.1 mA (31 uA/um). gm2 rose from 67 to 71 mS at tt with 0.6 mA less
+current, and cs_out at slow_hot rose to 0.63 V. In the dc configuration
+(signoff run signoff/dc.toml, schematic) M2C keeps 136 mV and M2 103 mV at
+slow_hot, so the row headroom_m2c is met at every corner. The wider M2 adds
+about 50 fF at node x, which the smaller coupling capacitor (3.4 pF in place
+of 5 pF) gives back in part.
