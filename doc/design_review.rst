@@ -7,11 +7,11 @@ Every finding below holds a failing case that they worked by hand. The table
 gives the fix taken into the circuit and the run that covers it. A second
 reading of the plan added the case C1 on cascode headroom.
 
-Every result here is from the schematic: ``signoff sim`` or ``signoff run``
-on the transistor netlist with junction areas and the estimated wire loads of
-``circuits/wire_loads.spice``. Corner figures come from the ``signoff run`` of
-these circuits, op figures from ``make review``. No figure is from an
-extracted layout yet.
+The results of the first table are from the schematic of the first cut:
+``signoff sim`` or ``signoff run`` on the transistor netlist with junction
+areas and the estimated wire loads of ``circuits/wire_loads.spice``. The
+later tables say for each figure whether it is from the schematic or from the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,215 @@ extracted layout yet.
      - serious
      - The bias gives the CS cascode its own lower level, vcas_cs, set by a diode on 5.4 kohm from four 12.5 uA units.
      - op bench, schematic: at slow_hot M2 keeps 121 mV and M2C 39 mV above vdsat, M1 124 mV and M1C 465 mV. The case is kept as the rows headroom_m1, headroom_m1c, headroom_m2 and headroom_m2c (at least 50 mV at every corner) of the project's configuration. M2C misses at slow_hot, which also costs the range step, psrr and noise rows there. Open.
+
+
+Measurements of the first cut and revised budgets
+-------------------------------------------------
+
+The first cut was measured at the corners (V1 to V11) and its budgets were
+read again by hand (B1 to B5). Figures marked extracted come from the
+``signoff run signoff/senbal.toml`` of the drawn core (senbal_core extracted
+with capacitance only, the rest schematic). Figures marked schematic come from
+``signoff sim signoff/senbal.toml BENCH --schematic`` with no wire-load
+estimate on the core nets, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - The off range branches loaded both outputs and cost 1.3 to 1.5 dB at 2.4 GHz.
+     - serious
+     - Each low-range branch is shorter than its load by the switch Ron, so the switches are a third as wide (32 and 120 um).
+     - sparam, schematic with estimates: range step at slow_hot 4.09 to 5.04 dB, gain there 10.25 to 10.84 dB. Extracted: range step 4.71 to 5.43 dB over the corners.
+   * - V2
+     - The output poles sat near the band edge, and M2C had been widened to slow cs_out down.
+     - serious
+     - M2C cut to 240 um, M1C to 40 um, smaller switches.
+     - sparam pole_cg_ghz and pole_cs_ghz at slow_hot: 2.95 and 2.89 GHz (schematic), 1.94 and 2.23 GHz (extracted). Open on the extracted core, see the note on gain and noise at slow_hot.
+   * - V3
+     - The followers lost 2.1 to 3.7 dB.
+     - serious
+     - Each follower sits in its own p-well with the body on the output, and the vfg replica likewise.
+     - sparam, schematic: loss at 1 GHz 1.3 dB (tt) and 1.4 dB (slow_hot), 2.3 and 2.8 dB at 2.4 GHz.
+   * - V4
+     - Noise at slow_hot and 2.4 GHz summed to F = 3.90, with M2, M1 and the followers largest.
+     - serious
+     - Balance of the paths restored by the M2C headroom, sink degeneration, smaller off branches.
+     - noise terms, extracted, slow_hot 2.4 GHz: M2 0.42, followers 0.51, R1 0.26, M1 0.21, Rb 0.20, rest 0.77; NF 5.40 dB. At tt 1 GHz NF 4.03 dB. Open.
+   * - V5
+     - cg_out and cs_out carried unequal ripple fractions (0.984 and 0.938 at tt).
+     - serious
+     - Bias redesign, vcas_cg source without cascode.
+     - psrr, schematic: 0.984 and 0.968 at tt, 0.975 and 0.924 at slow_hot. Extracted supply gain -25.97 dB at best corner, -22.1 dB at slow_hot. Open.
+   * - V6
+     - C(x) was printed as the apparent capacitance at rfin.
+     - moderate
+     - sparam prints cx_node_ff from a current injected at x with rfin held, beside c_rfin_apparent_ff.
+     - sparam, extracted: 683 fF at tt and 675 fF at slow_hot; S11 at most -9.18 dB at every corner (extracted).
+   * - V7
+     - The IM3 slopes were 2.05 to 2.58, so the 0.95 GHz bin held more than the cubic product.
+     - serious
+     - A second record with the clock delayed 5 ns cancels the aggressor sideband, tones 13.7 dB or more below compression, slopes outside 3 plus or minus 0.5 refused.
+     - pytest cases for the sideband and the slope. iip3, extracted: low range -2.40 dBm at worst (slow_cold).
+   * - V8
+     - Every bench reached its operating point through the transient fallback.
+     - moderate
+     - The bias converges by gmin stepping. The stability outputs are blocked by 1 uF.
+     - No run of this round prints the fallback note. Stability, extracted: K at least 301.
+   * - V9
+     - CI took 26.8 min, with 2.5 us function runs.
+     - moderate
+     - The bias powers up within 1 us, the function bench runs 1 us and the startup bench 15 us.
+     - The senbal configuration ran in 9.3 min wall on 8 cores (extracted).
+   * - V10
+     - Mismatch moved every bias current by -26 to +23 %.
+     - serious
+     - Long-channel reference pair at 164 mV, larger mirror units, two-finger CS replica.
+     - dc configuration, 20 samples at tt, schematic: rows spread_i1 and spread_i2 (within 5 %) met.
+   * - V11
+     - At slow_cold the bias started only after the ramp had ended.
+     - serious
+     - The start-up releases when both gate_n and cas_n are up.
+     - startup, extracted: vdd_half_v 1.34 V at slow_cold, settle_us 0.
+   * - B1
+     - Re(Zin) follows the resistor corner.
+     - serious
+     - Centred at tt, S11 budgeted at both ends.
+     - sparam, extracted: rin_1ghz_ohm 48.1 at tt, 53.3 at slow_hot.
+   * - B2
+     - C(x) budget of 0.58 pF (schematic) and 0.69 pF (extracted).
+     - serious
+     - Coupling capacitor cut to 3.4 pF.
+     - core bench (core configuration): see the row cx_node. The wider M2 and the layout hold it above 0.69 pF at the slow corners. S11 holds.
+   * - B3
+     - Poles at or above 3 GHz at slow_hot, matched.
+     - serious
+     - As V2.
+     - As V2. Open on the extracted core.
+   * - B4
+     - The noise budget binds at slow_hot and 2.4 GHz.
+     - serious
+     - As V4.
+     - As V4.
+   * - B5
+     - Equal ripple fractions need a gate of M2 clean to -50 dB.
+     - serious
+     - Bias and vcas_cg changes.
+     - psrr gate2_ripple_max_db, schematic: -39.3 dB at tt, -36.9 dB at slow_hot. op, schematic: M2C 136 mV above vdsat at slow_hot. Open.
+
+Review of the topology changes
+------------------------------
+
+One reviewer read the requirements, the plan and the changed circuits (the
+followers in their own p-wells with degenerated sinks, the shortened range
+branches, the wider M2 and two-finger replica, the new bias) by hand, with no
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - The layout still held the sizes of the first cut, so LVS would fail.
+     - serious
+     - layout/core.tcl was redrawn with the new sizes.
+     - signoff run signoff/core.toml: zero DRC errors, LVS match.
+   * - T2
+     - Without its cascode the vcas_cg source passes supply ripple (about -12 dB onto cg_out by hand).
+     - serious
+     - Kept, because the cascoded source was in triode at slow_hot and passed more.
+     - psrr, schematic: slow_hot -21.9 dB against -20.6 dB with the cascode.
+   * - T3
+     - Multi-finger followers and sinks against nf=1 replicas may shift Vgs by up to 25 mV, which moves the degenerated sink current by about 10 %.
+     - moderate
+     - None yet.
+     - sparam and stability print the follower current: 2.71 mA at tt, equal in both benches. Not compared against a unit-by-unit netlist.
+   * - T4
+     - The degenerated sinks keep about 40 mV above vdsat, and less at slow_cold.
+     - moderate
+     - None yet.
+     - Not run: the op bench prints one sink but not its margin against the degeneration.
+   * - T5
+     - The p-well junction returns to the deep n-well at vdd, not to vss, and the vfg replica needs a third well.
+     - minor
+     - None yet.
+     - Not run.
+
+Crossings
+---------
+
+The shortest bench of each block was run once, outside CI, at three crossings
+of the corner ranges (``make crossings``, schematic with no wire-load estimate
+on the core): fast_hot_low (ff, 1.71 V, 85 C), slow_cold_passives_low (ss,
+1.71 V, -40 C, low resistors and capacitors) and fast_cold_passives_high (ff,
+1.89 V, -40 C, high resistors and capacitors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - slow_cold_passives_low
+     - fast_cold_passives_high
+   * - Gain, high range
+     - 11.45 dB
+     - 12.51 dB
+     - 14.28 dB
+   * - S11, high range
+     - -10.77 dB
+     - -9.55 dB
+     - -11.54 dB
+   * - Range step
+     - 5.10 dB
+     - 5.22 dB
+     - 5.85 dB
+   * - Phase error
+     - 2.7 deg
+     - 3.1 deg
+     - 4.9 deg
+   * - Supply gain
+     - -18.6 dB
+     - -23.0 dB
+     - -25.4 dB
+   * - M1, M1C, M2, M2C above vdsat
+     - 91, 455, 68, 134 mV
+     - 95, 710, 109, 457 mV
+     - 130, 1019, 88, 822 mV
+   * - Supply current
+     - 16.9 mA
+     - 16.2 mA
+     - 10.8 mA
+   * - Supply at half bias current
+     - 1.25 V
+     - 1.42 V
+     - 1.34 V
+
+Every block works at the crossings. The supply gain misses -25 dB at
+fast_hot_low and slow_cold_passives_low, which is listed in the pending list.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cs_cascode_level
+     - The CS cascode gate of the core wired to vcas_cg in the top assembly.
+     - Row headroom_m2c of the dc configuration (-55 mV at slow_hot).
+   * - switch_branches
+     - The two range switch drains swapped onto each other's branch in the layout.
+     - LVS of the core configuration.
