@@ -783,10 +783,10 @@ proc draw_load_switch {} {
     set pitch [expr {$rw + 0.48}]
 
     # Unit order: cg_out units spread evenly among cs_out units, dummies at both ends
-    foreach array {ldA ldB} keys {{R1 R2} {R1L R2L}} {
+    foreach array {ldA ldB ldC} keys {{R1 R2} {R1L {}} {{} R2L}} {
         lassign $keys k1 k2
-        set n1 [lindex $res($k1) 0]
-        set total [expr {$n1 + [lindex $res($k2) 0]}]
+        set n1 [expr {$k1 eq "" ? 0 : [lindex $res($k1) 0]}]
+        set total [expr {$n1 + ($k2 eq "" ? 0 : [lindex $res($k2) 0])}]
         set order [lrepeat $total 2]
         for {set i 0} {$i < $n1} {incr i} {
             lset order [expr {int(round(($i + 0.5) * $total / double($n1) - 0.5))}] 1
@@ -798,20 +798,24 @@ proc draw_load_switch {} {
         set twos($array) [lsearch -all $roles($array) 2]
     }
 
-    # Main loads on the left, low-range branches on the right. The common-gate
-    # output runs along the top and the common-source output along the bottom,
-    # both outside the guard rings, because side by side the two antiphase
-    # tracks couple about 20 fF.
+    # Main loads on the left, then the common-gate low-range branch (ldB) and
+    # the common-source one (ldC). The common-gate output runs along the top and
+    # the common-source output along the bottom, both outside the guard rings,
+    # because side by side the two antiphase tracks couple about 20 fF. The
+    # branches sit in arrays of their own so that neither switch node runs
+    # beside the other stage's output.
     set ry [expr {$rl / 2.0 + 2.73}]
     set xb [expr {$half(ldA) + 2.0 + $half(ldB)}]
-    set x_gap [expr {$half(ldA) + 1.0}]
+    set xc [expr {$xb + $half(ldB) + 2.0 + $half(ldC)}]
+    set x_gap [expr {$xb + $half(ldB) + 1.0}]
     resistor ldA R1 0 0 0 $count(ldA)
     resistor ldB R1 $xb 0 0 $count(ldB)
+    resistor ldC R1 $xc 0 0 $count(ldC)
     set inner [expr {$rl / 2.0 + 0.05}]
     set outer_top [expr {$ry + 0.5}]
     set outer_bottom [expr {$ry + 1.3}]
 
-    foreach array {ldA ldB} {
+    foreach array {ldA ldB ldC} {
         for {set i 0} {$i < $count($array)} {incr i} {
             set role [lindex $roles($array) $i]
             if {$role eq "d"} {
@@ -835,9 +839,11 @@ proc draw_load_switch {} {
         }
     }
     track 1 $outer_top [list ldA [lindex $ones(ldA) 0]] [list ldB [lindex $ones(ldB) end]]
-    track -1 $outer_bottom [list ldA [lindex $twos(ldA) 0]] [list ldB [lindex $twos(ldB) end]]
-    foreach array {ldA ldB} {
+    track -1 $outer_bottom [list ldA [lindex $twos(ldA) 0]] [list ldC [lindex $twos(ldC) end]]
+    foreach array {ldA ldC} {
         track 1 $inner [list $array [lindex $twos($array) 0]] [list $array [lindex $twos($array) end]]
+    }
+    foreach array {ldA ldB} {
         track -1 $inner [list $array [lindex $ones($array) 0]] [list $array [lindex $ones($array) end]]
     }
 
@@ -848,7 +854,8 @@ proc draw_load_switch {} {
     rect m2 [expr {$x_vdd - 0.3}] $inner $x1 [expr {$inner + 0.45}]
     rect m2 [expr {$x_vdd - 0.3}] [expr {-$inner - 0.45}] $x2 [expr {-$inner}]
 
-    # Common-source output enters through the gap between the arrays
+    # Common-source output enters between the two branch arrays, clear of the
+    # common-gate track
     set y_entry [expr {$outer_top + 1.5}]
     stack $x_gap [expr {-$outer_bottom - 0.225}] 2 3
     wire m3 $x_gap [expr {-$outer_bottom - 0.225}] $x_gap $y_entry
@@ -856,25 +863,27 @@ proc draw_load_switch {} {
     set vss2 [expr {-$ry + 0.2}]
     res_tie ldA $vss1
     res_tie ldB $vss1
+    res_tie ldC $vss1
     lassign [head ldA 0 -1] xa0
-    lassign [head ldB 0 -1] xb0
+    lassign [head ldC 0 -1] xc0
 
-    # Range switches under the branches, bottom edges aligned, drains up to the
-    # branch tracks between two resistor heads
+    # Range switches each under its own branch, bottom edges aligned, drains up
+    # to the branch tracks between two resistor heads. MS1 sits below the middle
+    # of ldB and MS2 below the left end of ldC.
     lassign $fet(MS2) nf2 sw sl
     lassign $fet(MS1) nf1 sw1
     set h2 [half_width $nf2 $sl]
     set h1 [half_width $nf1 $sl]
     set sry [expr {$sw / 2.0 + 0.915}]
     set ys [expr {$vss1 - 2.7 - $sry}]
-    set xs2 [expr {$xb0 + $h2}]
-    set xs1 [expr {$xs2 + $h2 + $gap_dummy + $h1}]
-    set slot [expr {ceil(($xs1 - $xb0) / $pitch - 0.5)}]
-    set xs1 [expr {$xb0 + ($slot + 0.5) * $pitch}]
-    set slot [expr {round(($xs2 - $xb0) / $pitch - 0.5)}]
-    set drops [list [expr {$xb0 + ($slot + 0.5) * $pitch}] $xs1]
+    set xs2 [expr {$xc0 + $h2}]
+    set xs1 $xb
+    set slot [expr {round(($xs2 - $xc0) / $pitch - 0.5)}]
+    set drops [list [expr {$xc0 + ($slot + 0.5) * $pitch}] $xs1]
     mos ldMS2 pfet $xs2 $ys $nf2 $sw $sl
     mos ldMS1 pfet $xs1 [expr {$ys - ($sw - $sw1) / 2.0}] $nf1 $sw1 $sl
+
+    # Bridge the two switch wells across the gap between them
     rect nwell [expr {$xs2 - $h2 - 0.18}] [expr {$ys - $sry - 0.18}] [expr {$xs1 + $h1 + 0.18}] [expr {$ys + $sry + 0.18}]
     set u1 [expr {$sw / 2.0 - 1.3}]
     set u2 [expr {$sw / 2.0 - 0.2}]
@@ -893,15 +902,15 @@ proc draw_load_switch {} {
         stack $x $to 2 3
         wire m3 $x $from $x $to
     }
-    set vdd_x [expr {$xs1 + $h1 + 1.0}]
-    rect m2 [expr {[column ldMS2 0] - 0.2}] [expr {$ys - $u2}] [expr {$vdd_x + 0.3}] [expr {$ys - $u1}]
+    set vdd_x [expr {$xs2 + $h2 + 1.0}]
+    rect m2 [expr {[column ldMS1 0] - 0.2}] [expr {$ys - $u2}] [expr {$vdd_x + 0.3}] [expr {$ys - $u1}]
     set track [expr {$ys + $sry + 0.55}]
     foreach name {ldMS2 ldMS1} {
         lassign $dev($name) type x yy nf w l p rx
         gate $name [expr {$x - $rx - 0.55}] [expr {$track + 0.2}]
     }
     set vdd1 [expr {$ys - $sry - 0.6}]
-    rect m1 [expr {$xs2 - $h2}] $vdd1 [expr {$vdd_x + 0.3}] [expr {$vdd1 + 0.8}]
+    rect m1 [expr {$xs1 - $h1}] $vdd1 [expr {$vdd_x + 0.3}] [expr {$vdd1 + 0.8}]
     tie ldMS2 $vdd1
     tie ldMS1 $vdd1
     stack $vdd_x [expr {$vdd1 + 0.4}] 1 2
@@ -909,7 +918,7 @@ proc draw_load_switch {} {
 
     # Pin filter capacitor to the right, bottom plate on vdd
     lassign $cap(Cf) cu cw cl
-    set xcf [expr {$xb + $half(ldB) + 2.0 + $cw / 2.0 + 0.93}]
+    set xcf [expr {$xc + $half(ldC) + 2.0 + $cw / 2.0 + 0.93}]
     set ycf [expr {$ry - $cl / 2.0 - 0.2}]
     place ldCf sky130_fd_pr__cap_mim_m3_1 $xcf $ycf 0 w $cw l $cl
     set y_cf [expr {$ycf - $cl / 2.0 - 2.5}]
@@ -935,7 +944,7 @@ proc draw_load_switch {} {
     tie ldMPU $ypt
 
     # Gate node: switch gates, Cf, pull-up drain
-    rect m1 [expr {$xs2 - $h2 - 0.7}] [expr {$track - 0.2}] [expr {$c1 + 0.2}] [expr {$track + 0.2}]
+    rect m1 [expr {$xs1 - $h1 - 0.7}] [expr {$track - 0.2}] [expr {$c1 + 0.2}] [expr {$track + 0.2}]
     wire m1 $xcf $track $xcf $y_cf 0.4
     stack $c1 $track 1 2
     wire m2 $c1 $ys $c1 $track
