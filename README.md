@@ -80,11 +80,13 @@ top of the script. The input capacitor columns sit next to the coupling
 capacitor column, so node x is one short metal4 strap. M1 and M2 are each split
 in two halves round their replicas M1R and M2R, with the cascodes and their
 replicas arranged the same way in the row below, and a dummy at both ends of
-every row. The load units of R1 and R2 are interleaved in one array and the
-low-range branch units in a second one, each with a dummy at both ends, and the
-range switches sit under the branch array. The common-gate output runs along the
-top of the arrays and the common-source output along the bottom, because two
-antiphase tracks side by side couple about 20 fF.
+every row. The load units of R1 and R2 are interleaved in one array, and the
+R1L and R2L branch units follow in two arrays of their own, each array with a
+dummy at both ends. Each range switch sits under its own branch array. The
+common-gate output runs along the top of the arrays and the common-source output
+along the bottom, because two antiphase tracks side by side couple about 20 fF.
+The separate branch arrays keep the R1L switch node away from cs_out and the R2L
+switch node away from cg_out, which would otherwise couple about 7 fF and 5 fF.
 
 ![Core layout](doc/core_layout.png)
 
@@ -95,7 +97,7 @@ capacitor's branch is left out. The core is extracted with capacitance only.
 
 | Figure | Extracted | Schematic | Run |
 |---|---|---|---|
-| Core area | 57,657 um2 (329.4 x 175.0 um) | | `signoff run signoff/core.toml` |
+| Core area | 57,541 um2 (329.4 x 174.7 um) | | `signoff run signoff/core.toml` |
 | DRC (KLayout deck, Magic full rules), LVS | clean, match | | `signoff run signoff/core.toml` |
 | Capacitance at node x, tt | 649 fF | 664 fF | `signoff run signoff/core.toml`; schematic: the core bench on the commit before the layout |
 | Capacitance at node x, slow_cold | 715 fF | 727 fF | the same |
