@@ -79,7 +79,7 @@ Measurements of the first cut and revised budgets
 
 The first cut was measured at the corners (V1 to V11) and its budgets were
 read again by hand (B1 to B5). Figures marked extracted come from the
-``signoff run signoff/senbal.toml`` of the drawn core (senbal_core extracted
+``signoff run signoff/senbal.toml`` of the drawn core (commit of this round, run on the work tree before the clean-clone CI) (senbal_core extracted
 with capacitance only, the rest schematic). Figures marked schematic come from
 ``signoff sim signoff/senbal.toml BENCH --schematic`` with no wire-load
 estimate on the core nets, unless they say otherwise.
@@ -102,7 +102,7 @@ estimate on the core nets, unless they say otherwise.
      - The output poles sat near the band edge, and M2C had been widened to slow cs_out down.
      - serious
      - M2C cut to 240 um, M1C to 40 um, smaller switches.
-     - sparam pole_cg_ghz and pole_cs_ghz at slow_hot: 2.95 and 2.89 GHz (schematic), 1.94 and 2.23 GHz (extracted). Open on the extracted core, see the note on gain and noise at slow_hot.
+     - sparam pole_cg_ghz and pole_cs_ghz at slow_hot: 2.95 and 2.89 GHz (schematic), 2.30 and 2.35 GHz (extracted, after the branch arrays were separated). The gain row holds (10.49 dB at slow_hot, extracted). The 3 GHz budget is open.
    * - V3
      - The followers lost 2.1 to 3.7 dB.
      - serious
@@ -112,32 +112,32 @@ estimate on the core nets, unless they say otherwise.
      - Noise at slow_hot and 2.4 GHz summed to F = 3.90, with M2, M1 and the followers largest.
      - serious
      - Balance of the paths restored by the M2C headroom, sink degeneration, smaller off branches.
-     - noise terms, extracted, slow_hot 2.4 GHz: M2 0.42, followers 0.51, R1 0.26, M1 0.21, Rb 0.20, rest 0.77; NF 5.40 dB. At tt 1 GHz NF 4.03 dB. Open.
+     - noise terms, extracted. slow_hot 2.4 GHz: M2 0.84, followers 0.45, M1 0.35, R1 0.26, Rb 0.20, R2 0.07, rest 0.21, NF 5.31 dB. tt 1 GHz: M2 0.70, Rb 0.20, R1 0.20, followers 0.17, M1 0.13, R2 0.06, rest 0.05, NF 4.02 dB. Open.
    * - V5
      - cg_out and cs_out carried unequal ripple fractions (0.984 and 0.938 at tt).
      - serious
      - Bias redesign, vcas_cg source without cascode.
-     - psrr, schematic: 0.984 and 0.968 at tt, 0.975 and 0.924 at slow_hot. Extracted supply gain -25.97 dB at best corner, -22.1 dB at slow_hot. Open.
+     - psrr, extracted: fractions 0.984 and 0.967 at tt, 0.975 and 0.924 at slow_hot. Supply gain -25.1 dB at tt, -22.1 dB at slow_hot, -24.7 dB at fast_cold. Open.
    * - V6
      - C(x) was printed as the apparent capacitance at rfin.
      - moderate
      - sparam prints cx_node_ff from a current injected at x with rfin held, beside c_rfin_apparent_ff.
-     - sparam, extracted: 683 fF at tt and 675 fF at slow_hot; S11 at most -9.18 dB at every corner (extracted).
+     - sparam, extracted: 684 fF at tt and 677 fF at slow_hot, beside c_rfin_apparent_ff. S11 at most -9.09 dB at every corner (extracted).
    * - V7
      - The IM3 slopes were 2.05 to 2.58, so the 0.95 GHz bin held more than the cubic product.
      - serious
      - A second record with the clock delayed 5 ns cancels the aggressor sideband, tones 13.7 dB or more below compression, slopes outside 3 plus or minus 0.5 refused.
-     - pytest cases for the sideband and the slope. iip3, extracted: low range -2.40 dBm at worst (slow_cold).
+     - pytest cases for the sideband and the slope. iip3, extracted: low range -2.40 dBm at worst (slow_cold), high range -7.35 dBm at worst (slow_hot).
    * - V8
      - Every bench reached its operating point through the transient fallback.
      - moderate
      - The bias converges by gmin stepping. The stability outputs are blocked by 1 uF.
-     - No run of this round prints the fallback note. Stability, extracted: K at least 301.
+     - No bench of the sign-off run prints the fallback note. Stability, extracted: K at least 266, abs(delta) at most 0.43.
    * - V9
      - CI took 26.8 min, with 2.5 us function runs.
      - moderate
      - The bias powers up within 1 us, the function bench runs 1 us and the startup bench 15 us.
-     - The senbal configuration ran in 9.3 min wall on 8 cores (extracted).
+     - The senbal configuration ran in 10.2 min wall on 8 cores, the core configuration in 24 s and the dc configuration in 15 s.
    * - V10
      - Mismatch moved every bias current by -26 to +23 %.
      - serious
@@ -147,12 +147,12 @@ estimate on the core nets, unless they say otherwise.
      - At slow_cold the bias started only after the ramp had ended.
      - serious
      - The start-up releases when both gate_n and cas_n are up.
-     - startup, extracted: vdd_half_v 1.34 V at slow_cold, settle_us 0.
+     - startup, extracted: vdd_half_v 1.37 V at slow_cold (1.25 to 1.37 V over the corners), settle_us 0 at every corner.
    * - B1
      - Re(Zin) follows the resistor corner.
      - serious
      - Centred at tt, S11 budgeted at both ends.
-     - sparam, extracted: rin_1ghz_ohm 48.1 at tt, 53.3 at slow_hot.
+     - sparam, extracted: rin_1ghz_ohm 48.2 at tt, 53.3 at slow_hot, 37.9 at fast_cold. S11 at 0.4 and 2.4 GHz within -9.09 dB at every corner.
    * - B2
      - C(x) budget of 0.58 pF (schematic) and 0.69 pF (extracted).
      - serious
@@ -172,7 +172,7 @@ estimate on the core nets, unless they say otherwise.
      - Equal ripple fractions need a gate of M2 clean to -50 dB.
      - serious
      - Bias and vcas_cg changes.
-     - psrr gate2_ripple_max_db, schematic: -39.3 dB at tt, -36.9 dB at slow_hot. op, schematic: M2C 136 mV above vdsat at slow_hot. Open.
+     - psrr gate2_ripple_max_db, extracted: -39.4 dB at tt, -37.0 dB at slow_hot. op, schematic: M2C 136 mV above vdsat at slow_hot. Open.
 
 Review of the topology changes
 ------------------------------

@@ -30,9 +30,10 @@ GROUPS = (
 CLOSURE_TOLERANCE = 1e-3
 
 # Nets that pick out the main devices of an extracted core, whose instances Magic numbers
+# and whose drain and source it may swap finger by finger
 CORE_NETS = (
-    ("m1", "nfet", lambda nodes: nodes[1] == "xcg_g" and nodes[2] == "x"),
-    ("m2", "nfet", lambda nodes: nodes[1] == "xcs_g2" and nodes[2] == "vss"),
+    ("m1", "nfet", lambda nodes: nodes[1] == "xcg_g" and "x" in (nodes[0], nodes[2])),
+    ("m2", "nfet", lambda nodes: nodes[1] == "xcs_g2" and "vss" in (nodes[0], nodes[2])),
     ("rb", "res", lambda nodes: set(nodes[:2]) == {"x", "vss"}),
     ("r1", "res", lambda nodes: set(nodes[:2]) == {"vdd", "cg_out"}),
     ("r2", "res", lambda nodes: set(nodes[:2]) == {"vdd", "cs_out"}),

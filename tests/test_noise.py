@@ -182,6 +182,7 @@ X2 x vss vss sky130_fd_pr__res_high_po_5p73 l=8.236
 X3 vdd cg_out vss sky130_fd_pr__res_high_po_2p85 l=10.14
 X4 cs_out vdd vss sky130_fd_pr__res_high_po_2p85 l=10.14
 X5 xcg_d1r icg xcg_xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X6 vss xcs_g2 xcs_d2 vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15
 C0 x vss 25f
 .ends senbal_core
 """
@@ -190,7 +191,7 @@ C0 x vss 25f
 def test_extracted_core_grouped_by_nets():
     print("grouping an extracted core by its nets")
     groups = dict((pattern, name) for name, pattern in noise.core_groups(EXTRACTED_CORE))
-    assert groups == {r"xdut\.xcore\.x0\.": "m2", r"xdut\.xcore\.x1\.": "m1", r"xdut\.xcore\.x2\.": "rb",
+    assert groups == {r"xdut\.xcore\.x0\.": "m2", r"xdut\.xcore\.x6\.": "m2", r"xdut\.xcore\.x1\.": "m1", r"xdut\.xcore\.x2\.": "rb",
                       r"xdut\.xcore\.x3\.": "r1", r"xdut\.xcore\.x4\.": "r2"}
 
 

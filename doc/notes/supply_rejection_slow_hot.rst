@@ -33,7 +33,7 @@ of vcas_cg.
 
 A fourth change, 40 mV off vcas_cs to give M2C more of the headroom, left
 slow_hot at -21.9 dB and cost 0.4 dB at tt, so it was not kept. The mismatch
-run at tt (extracted, 20 samples) reads -24.3 dB at worst, with 8 samples
+run at tt (extracted, 20 samples) reads -24.0 dB at worst, with 9 samples
 above -25 dB, because the wider M2 multiplies the gate ripple by more than the
 first core did. The row needs the gate level of M2 clean to -50 dB at the
 replica, which the bias does not give yet.
