@@ -123,9 +123,10 @@ def measure_noise(folder):
     # Find the core devices by their nets when the core is extracted
     extracted = ()
     cells = folder / "cells.spice"
-    if cells.exists() and re.search(r"^\.subckt\s+senbal_core\b", cells.read_text(), re.M | re.I) \
-            and not re.search(r"^x\w*\s.*\bcg_stage\s*$", cells.read_text(), re.M | re.I):
-        extracted = noise.core_groups(cells.read_text())
+    text = cells.read_text() if cells.exists() else ""
+    if re.search(r"^\.subckt\s+senbal_core\b", text, re.M | re.I) and \
+            not re.search(r"^x\w*\s.*\bcg_stage\s*$", text, re.M | re.I):
+        extracted = noise.core_groups(text)
         print(f"cells.spice: extracted core, {len(extracted)} devices grouped by their nets", file=sys.stderr)
 
     def split():
