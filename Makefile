@@ -2,12 +2,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 MAGIC ?= magic
+OPENVAF ?= openvaf
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: function review layout plot crossings test pytest signoff lock clean
+.PHONY: function review layout plot model crossings test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -27,13 +28,20 @@ layout:
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/senbal_core.gds doc/core_layout.png
 
+# Compile the behavioural model
+model: build/model/senbal.osdi
+
+build/model/senbal.osdi: model/senbal.va
+	@mkdir -p build/model
+	$(OPENVAF) model/senbal.va -o $@
+
 # Run the unit tests, then every sign-off configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
