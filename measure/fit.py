@@ -1,7 +1,7 @@
 """Behavioural model parameter fits"""
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from .errors import MeasureError
 
@@ -142,9 +142,26 @@ def open_circuit(loaded, r_out, load_admittance):
 
 
 # Cubic term
-def v_limit(iip3_dbm, transfer_1ghz):
-    """Limiter voltage whose cubic term gives this IIP3, as tanh(v/v_limit) holds -v^3/(3 v_limit^2)."""
-    if not np.isfinite(iip3_dbm):
-        raise MeasureError("IIP3 is not finite")
-    emf = np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (iip3_dbm / 10))
-    return float(emf * abs(transfer_1ghz) / 2)
+def _limiter_ratio_db(tone, limit):
+    """Fundamental over lower IM3 of two equal tones through limit * tanh(v / limit)."""
+    samples = np.arange(4096) / 4096
+    v = tone * (np.cos(2 * np.pi * 20 * samples) + np.cos(2 * np.pi * 21 * samples))
+    spectrum = np.abs(np.fft.rfft(limit * np.tanh(v / limit)))
+    return 20 * np.log10(spectrum[20] / spectrum[19])
+
+
+def v_limit(iip3_dbm, pin_dbm, transfer_1ghz):
+    """Limiter voltage that gives the measured IM3 at the measured tone level.
+
+    For small tones tanh(v/v_limit) holds the cubic term -v^3/(3 v_limit^2), and IIP3 falls where
+    each tone reaches 2 v_limit at rfin. The level is solved exactly, so the limiter's own
+    fifth-order term does not bias the fit at the measured level.
+    """
+    if not (np.isfinite(iip3_dbm) and np.isfinite(pin_dbm)):
+        raise MeasureError("IIP3 or the tone level is not finite")
+    ratio_db = 2 * (iip3_dbm - pin_dbm)
+    tone = np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (pin_dbm / 10)) * abs(transfer_1ghz)
+    low, high = 0.3 * tone, 1e4 * tone
+    if not _limiter_ratio_db(tone, low) < ratio_db < _limiter_ratio_db(tone, high):
+        raise MeasureError(f"IM3 {ratio_db:.1f} dB below the tones cannot be set by the limiter")
+    return float(brentq(lambda limit: _limiter_ratio_db(tone, limit) - ratio_db, low, high, xtol=1e-9 * tone))

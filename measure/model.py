@@ -87,7 +87,7 @@ def tone_iip3(folder, prefix, name):
         raise MeasureError(f"{prefix}_tones_{name}: the placed and delayed records differ in length")
     iip3.check_same_tones(time, vemf, delayed_vemf)
     iip3.check_half_period(time, vrail, delayed_rail)
-    return iip3.two_tone(time, vod, vemf, delayed_vod).iip3_dbm
+    return iip3.two_tone(time, vod, vemf, delayed_vod)
 
 
 def load_admittance(folder, prefix, name, frequency):
@@ -128,10 +128,10 @@ def fit_range(folder, name, printed):
         params[f"supply_{name}_{index}"] = float(residue)
 
     # Set the cubic term from the transistors' IIP3
-    circuit_iip3 = tone_iip3(folder, "blocks", name)
+    tones = tone_iip3(folder, "blocks", name)
     admittance = fit.input_admittance(1e9, params[f"c_couple_{name}"], params[f"g_in_{name}"],
                                       params[f"c_in_{name}"])
-    params[f"v_limit_{name}"] = fit.v_limit(circuit_iip3, fit.source_transfer(1e9, admittance))
+    params[f"v_limit_{name}"] = fit.v_limit(tones.iip3_dbm, tones.pin_dbm, fit.source_transfer(1e9, admittance))
 
     # Keep the operating point
     params[f"v_common_{name}"] = printed[f"blocks_{name}_vcm_v"]
@@ -139,9 +139,17 @@ def fit_range(folder, name, printed):
     params[f"i_supply_{name}"] = printed[f"blocks_{name}_idd_a"]
     circuit = {
         "gain_db": float(sparam.db(value_at(frequency, vop - von, 1e9))),
-        "iip3_dbm": circuit_iip3,
+        "iip3_dbm": tones.iip3_dbm,
     }
     return params, circuit
+
+
+def worst_gain_error(circuit_gains, model_gains):
+    """Largest gain difference in dB over the ranges."""
+    missing = set(circuit_gains) ^ set(model_gains)
+    if missing:
+        raise MeasureError(f"gain of range {', '.join(sorted(missing))} is missing from one side")
+    return max(abs(model_gains[name] - circuit_gains[name]) for name in circuit_gains)
 
 
 def write_card(folder, params):
@@ -164,7 +172,7 @@ def model_figures(folder):
         figures[f"model_gain_{name}_db"] = gains[name]
         figures[f"model_s11_{name}_0g4_db"] = float(sparam.s11_db(value_at(frequency, vin, 0.4e9)))
         figures[f"model_s11_{name}_2g4_db"] = float(sparam.s11_db(value_at(frequency, vin, 2.4e9)))
-        figures[f"model_iip3_{name}_dbm"] = tone_iip3(folder, "model", name)
+        figures[f"model_iip3_{name}_dbm"] = tone_iip3(folder, "model", name).iip3_dbm
         supply_frequency, (vdd, vop, von) = read(folder, f"model_supply_{name}.txt", "frequency", "vdd", "vop", "von")
         supply.append(band_max(supply_frequency, sparam.db((vop - von) / vdd), *SUPPLY_BAND))
     figures["model_supply_gain_max_db"] = max(supply)
@@ -191,9 +199,7 @@ def run(folder, header, netlist):
     # Simulate the fitted model in the same surroundings
     run_ngspice(folder, write_deck(folder, "model", header, netlist, model=True))
     figures, gains = model_figures(folder)
-    errors = [abs(gains[name] - circuit[name]["gain_db"]) for name in RANGES]
-
-    result = {"gain_error_max_db": max(errors)}
+    result = {"gain_error_max_db": worst_gain_error({name: circuit[name]["gain_db"] for name in RANGES}, gains)}
     result.update(figures)
     for name in RANGES:
         result[f"circuit_gain_{name}_db"] = circuit[name]["gain_db"]
