@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: function review layout plot model crossings test pytest signoff lock clean
+.PHONY: function review layout plot model fit blocker linearity crossings test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -34,6 +34,29 @@ model: build/model/senbal.osdi
 build/model/senbal.osdi: model/senbal.va
 	@mkdir -p build/model
 	$(OPENVAF) model/senbal.va -o $@
+
+# Fit the model at every corner for the model records
+FIT := build/model_fit
+FIT_CORNERS := tt slow_hot slow_cold fast_cold
+FIT_CARDS := $(foreach corner,$(FIT_CORNERS),$(FIT)/spec/model/$(corner)/model.spice)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+fit: $(FIT_CARDS)
+
+$(FIT_CARDS) &: build/model/senbal.osdi
+	$(MAKE) layout
+	$(SIGNOFF) sim signoff/senbal.toml model --corner $(subst $(space),$(comma),$(FIT_CORNERS)) -j 2 --out $(FIT)
+
+# Run the fitted model beside two blockers, then in the linearity sweep, and record both in the documents
+blocker: model $(FIT_CARDS)
+	$(PYTHON) -m measure.blocker --fit $(FIT) --out build/blocker -j 3; status=$$?; \
+	$(PYTHON) -m measure.modeldoc --out doc/model_records.rst build/blocker build/linearity; exit $$status
+
+linearity: model $(FIT_CARDS)
+	$(PYTHON) -m measure.linearity --fit $(FIT) --out build/linearity -j 3; status=$$?; \
+	$(PYTHON) -m measure.modeldoc --out doc/model_records.rst build/blocker build/linearity; exit $$status
 
 # Run the unit tests, then every sign-off configuration
 test: pytest signoff

@@ -1,0 +1,298 @@
+"""Weak tones in spectrum holes beside two blockers, on the fitted model"""
+
+import argparse
+import datetime
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import fitted
+from .errors import MeasureError
+from .iip3 import available_power_dbm
+from .spectrum import tone_bins
+from .wrdata import read_wrdata
+
+DECK = fitted.ROOT / "benches" / "blocker.sp"
+TAG = "blocker"
+BLOCKER_HZ = (0.90e9, 1.00e9)
+WEAK_HZ = (0.95e9, 1.10e9)
+TONES_HZ = BLOCKER_HZ + WEAK_HZ
+WEAK_DBM = -80.0
+LEVELS_DBM = (-40, -35, -30, -25, -20, -15, -10)
+
+# A 1 us window gives 1 MHz bins, and every tone and the 100 MHz comb fall on one.
+STEP_SECONDS = 10e-12
+SETTLE_SECONDS = 100e-9
+WINDOW_SECONDS = 1e-6
+WINDOW = "hann"
+
+# Source tones must read within this of the set EMF (linearize costs a few 1e-4 at 1 GHz).
+SOURCE_TOLERANCE = 0.02
+ABSENT_FRACTION = 0.1
+
+
+def emf_amplitude(dbm):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def level_db(amplitude):
+    """Level in dBV, or minus infinity for an empty bin."""
+    amplitude = float(abs(amplitude))
+    return 20 * math.log10(amplitude) if amplitude > 0 else float("-inf")
+
+
+@dataclass
+class Bins:
+    """Complex output and EMF bins at 0.90, 1.00, 0.95 and 1.10 GHz."""
+    name: str
+    vod: np.ndarray
+    vemf: np.ndarray
+
+
+def read_bins(path):
+    record = read_wrdata(path)
+    time = record.expect_scale("time")
+    if time[-1] - time[0] < WINDOW_SECONDS * (1 - 1e-6):
+        raise MeasureError(f"{Path(path).name}: record of {time[-1] - time[0]:.4g} s is shorter than the "
+                           f"{WINDOW_SECONDS:g} s window")
+    return Bins(Path(path).stem, tone_bins(time, record.vector("vod", "real"), TONES_HZ, WINDOW_SECONDS, WINDOW),
+                tone_bins(time, record.vector("vemf", "real"), TONES_HZ, WINDOW_SECONDS, WINDOW))
+
+
+def check_source(bins, blocker, weak):
+    """Fail unless the record's EMF holds the blockers and weak tones that it is named for."""
+    for index, expected in enumerate([blocker, blocker, weak, weak]):
+        found = abs(bins.vemf[index])
+        frequency = TONES_HZ[index] / 1e9
+        if expected == 0:
+            if found > ABSENT_FRACTION * emf_amplitude(WEAK_DBM):
+                raise MeasureError(f"{bins.name}: the EMF holds {found:.4g} V at {frequency:.2f} GHz, "
+                                   "where no tone was set")
+        elif abs(found / expected - 1) > SOURCE_TOLERANCE:
+            raise MeasureError(f"{bins.name}: the EMF holds {found:.4g} V at {frequency:.2f} GHz, "
+                               f"not the {expected:.4g} V that was set")
+
+
+def weak_gain(without, with_weak):
+    """Complex gain of each weak tone, EMF to output, from a record pair that differs only by the weak tones."""
+    emf = with_weak.vemf[2:] - without.vemf[2:]
+    if np.any(np.abs(emf) == 0):
+        raise MeasureError(f"{with_weak.name} and {without.name} hold the same weak tones")
+    return (with_weak.vod[2:] - without.vod[2:]) / emf
+
+
+def desensitization_db(alone, beside):
+    """Loss of weak-tone gain beside the blockers, in dB (positive when the gain drops)."""
+    alone = np.abs(np.asarray(alone))
+    beside = np.abs(np.asarray(beside))
+    if np.any(alone == 0) or np.any(beside == 0):
+        raise MeasureError("a weak tone has no output, so its desensitization is undefined")
+    return 20 * np.log10(alone / beside)
+
+
+def hole_levels(floor, blockers, gain_alone):
+    """Output that the blockers alone put into each hole, in dBV and referred to the input in dBm."""
+    output = np.abs(blockers.vod[2:] - floor.vod[2:])
+    output_dbv = [level_db(value) for value in output]
+    input_dbm = [available_power_dbm(value / abs(gain)) if value > 0 else float("-inf")
+                 for value, gain in zip(output, gain_alone)]
+    return output_dbv, input_dbm
+
+
+def crossing(levels, values, target):
+    """Blocker level at which values first reach target, interpolated, or None within the sweep."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.size != values.size or levels.size < 2:
+        raise MeasureError("a crossing needs at least two levels, each with a value")
+    order = np.argsort(levels)
+    levels, values = levels[order], values[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the blocker sweep holds the same level twice")
+    above = np.nonzero(values >= target)[0]
+    if above.size == 0 or above[0] == 0:
+        return None
+    index = above[0]
+    fraction = (target - values[index - 1]) / (values[index] - values[index - 1])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+
+
+def measure_range(folder, prefix, levels=LEVELS_DBM):
+    """Figures of one corner and range from its records."""
+    weak = emf_amplitude(WEAK_DBM)
+    floor = read_bins(folder / f"{prefix}_floor.txt")
+    alone = read_bins(folder / f"{prefix}_weak.txt")
+    check_source(floor, 0, 0)
+    check_source(alone, 0, weak)
+    gain_alone = weak_gain(floor, alone)
+    comb = [level_db(value) for value in floor.vod]
+    rows = []
+    for level in levels:
+        blockers = read_bins(folder / f"{prefix}_blockers_{level}.txt")
+        both = read_bins(folder / f"{prefix}_both_{level}.txt")
+        check_source(blockers, emf_amplitude(level), 0)
+        check_source(both, emf_amplitude(level), weak)
+        if np.any(np.abs(both.vemf[:2] - blockers.vemf[:2]) > 1e-6 * np.abs(blockers.vemf[:2])):
+            raise MeasureError(f"{both.name} and {blockers.name} hold different blockers")
+        desense = desensitization_db(gain_alone, weak_gain(blockers, both))
+        output_dbv, input_dbm = hole_levels(floor, blockers, gain_alone)
+        rows.append({
+            "blocker_dbm": float(available_power_dbm(abs(blockers.vemf[1]))),
+            "desense_0g95_db": float(desense[0]),
+            "desense_1g10_db": float(desense[1]),
+            "hole_0g95_dbv": output_dbv[0],
+            "hole_1g10_dbv": output_dbv[1],
+            "hole_0g95_dbm": input_dbm[0],
+            "hole_1g10_dbm": input_dbm[1],
+        })
+    blocker_dbm = [row["blocker_dbm"] for row in rows]
+
+    def limit(key, target):
+        return crossing(blocker_dbm, [row[key] for row in rows], target) if len(rows) > 1 else None
+
+    return {
+        "desense_1db_0g95_dbm": limit("desense_0g95_db", 1.0),
+        "desense_1db_1g10_dbm": limit("desense_1g10_db", 1.0),
+        "im_at_weak_1g10_dbm": limit("hole_1g10_dbm", WEAK_DBM),
+        "weak_gain_0g95_db": level_db(gain_alone[0]),
+        "weak_gain_1g10_db": level_db(gain_alone[1]),
+        "comb_0g90_dbv": comb[0], "comb_1g00_dbv": comb[1], "comb_0g95_dbv": comb[2], "comb_1g10_dbv": comb[3],
+        "levels": rows,
+    }
+
+
+def stop_seconds():
+    return SETTLE_SECONDS + WINDOW_SECONDS
+
+
+def deck_fills(levels):
+    return {
+        "weak_emf": f"{emf_amplitude(WEAK_DBM):.9g}",
+        "levels": " ".join(str(level) for level in levels),
+        "step": f"{STEP_SECONDS:g}",
+        "stop": f"{stop_seconds():g}",
+        "start": f"{SETTLE_SECONDS - STEP_SECONDS:g}",
+    }
+
+
+def finite_or_none(value):
+    return value if isinstance(value, (int, float)) and math.isfinite(value) else None
+
+
+def clean(result):
+    """Write minus infinity as null, because JSON has no infinity."""
+    if isinstance(result, dict):
+        return {key: clean(value) for key, value in result.items()}
+    if isinstance(result, list):
+        return [clean(value) for value in result]
+    if isinstance(result, float):
+        return finite_or_none(result)
+    return result
+
+
+def run(arguments):
+    out = Path(arguments.out)
+    levels = tuple(int(level) for level in arguments.levels.split(","))
+    corners = arguments.corner.split(",")
+    started = datetime.datetime.now(datetime.timezone.utc)
+    summary = {"bench": "blocker", "command": arguments.command, "date": started.strftime("%Y-%m-%d"),
+               "levels_dbm": list(levels), "weak_dbm": WEAK_DBM, "window_s": WINDOW_SECONDS,
+               "step_s": STEP_SECONDS, "settle_s": SETTLE_SECONDS, "runs": []}
+
+    # Write one deck for each corner and range
+    jobs = []
+    failures = {}
+    for name in corners:
+        try:
+            found = fitted.corner(arguments.fit, name)
+        except MeasureError as error:
+            fitted.progress(TAG, f"error: {error}")
+            for range_name in fitted.RANGES:
+                failures[(name, range_name)] = str(error)
+            continue
+        for range_name in fitted.RANGES:
+            folder = out / name / range_name
+            deck = fitted.write_deck(DECK, folder, "blocker", found, range_name, deck_fills(levels))
+            jobs.append(((name, range_name), deck))
+
+    # Run the decks and measure each
+    for (name, range_name), seconds, error in fitted.run_all(TAG, jobs, arguments.jobs):
+        entry = {"corner": name, "range": range_name, "seconds": seconds}
+        if error is None:
+            try:
+                entry.update(measure_range(out / name / range_name, "blocker", levels))
+                entry["status"] = "measured"
+            except MeasureError as measure_error:
+                error = str(measure_error)
+        if error is not None:
+            entry.update({"status": "failed", "error": error})
+        summary["runs"].append(entry)
+    for (name, range_name), error in failures.items():
+        summary["runs"].append({"corner": name, "range": range_name, "status": "failed", "error": error})
+    summary["runs"].sort(key=lambda entry: (corners.index(entry["corner"]), entry["range"] != "high"))
+    summary["wall_s"] = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "results.json").write_text(json.dumps(clean(summary), indent=1) + "\n")
+    fitted.progress(TAG, f"results in {out / 'results.json'}")
+    return summary
+
+
+def remeasure(out, levels):
+    """Measure the records of an earlier run again, keeping its command, date and run times."""
+    path = Path(out) / "results.json"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing, so there is no earlier run to measure again")
+    summary = json.loads(path.read_text())
+    for entry in summary["runs"]:
+        if entry.get("seconds") is None:
+            continue
+        fitted.progress(TAG, f"measuring {entry['corner']} {entry['range']} again")
+        for key in [key for key in entry if key not in ("corner", "range", "seconds")]:
+            del entry[key]
+        try:
+            entry.update(measure_range(Path(out) / entry["corner"] / entry["range"], "blocker", levels))
+            entry["status"] = "measured"
+        except MeasureError as error:
+            entry.update({"status": "failed", "error": str(error)})
+    path.write_text(json.dumps(clean(summary), indent=1) + "\n")
+    return summary
+
+
+def parser(prog, about):
+    arguments = argparse.ArgumentParser(prog=prog, description=about)
+    arguments.add_argument("--fit", default="build/model_fit", help="output folder of the model bench's signoff sim")
+    arguments.add_argument("--corner", default=",".join(fitted.CORNERS))
+    arguments.add_argument("--out", required=True)
+    arguments.add_argument("-j", "--jobs", type=int, default=fitted.MAX_WORKERS)
+    return arguments
+
+
+def main(argv=None):
+    arguments = parser("python3 -m measure.blocker",
+                       "Run the fitted model beside two blockers and measure the weak tones in the holes.")
+    arguments.add_argument("--levels", default=",".join(str(level) for level in LEVELS_DBM),
+                           help="blocker levels per tone in dBm, with commas between them")
+    arguments.add_argument("--remeasure", action="store_true",
+                           help="measure the records of the last run in --out again, without simulating")
+    arguments = arguments.parse_args(argv)
+    arguments.command = "python3 -m measure.blocker " + " ".join(sys.argv[1:] if argv is None else argv)
+    if arguments.remeasure:
+        try:
+            summary = remeasure(arguments.out, tuple(int(level) for level in arguments.levels.split(",")))
+        except MeasureError as error:
+            print(f"blocker: error: {error}", file=sys.stderr)
+            return 1
+    else:
+        summary = run(arguments)
+    failed = [entry for entry in summary["runs"] if entry["status"] != "measured"]
+    for entry in failed:
+        print(f"blocker: error: {entry['corner']} {entry['range']}: {entry['error']}", file=sys.stderr)
+    return 1 if failed or not summary["runs"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+"""Decks on the fitted model"""
+
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "senbal.osdi"
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+RANGES = {"high": 1, "low": 0}
+MAX_WORKERS = 3
+
+
+def progress(tag, message):
+    print(f"{tag}: {message}", file=sys.stderr, flush=True)
+
+
+@dataclass
+class Corner:
+    name: str
+    folder: Path
+    header: Path
+    cells: Path
+    card: Path
+    spiceinit: Path
+
+
+def corner(fit_root, name):
+    """The kit header, cells and fitted card that the model bench left for one corner."""
+    fit_root = Path(fit_root).resolve()
+    folder = fit_root / "spec" / "model" / name
+    found = Corner(name, folder, folder / "header.spice", folder / "cells.spice", folder / "model.spice",
+                   fit_root / "spice" / ".spiceinit")
+    for path in (found.header, found.cells, found.card, found.spiceinit):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing; run the model bench at {name} first (make fit)")
+    return found
+
+
+def fill(template, fills):
+    """Replace every {key} of the template, failing on a key that it does not hold."""
+    text = Path(template).read_text()
+    for key, value in fills.items():
+        if "{" + key + "}" not in text:
+            raise MeasureError(f"{Path(template).name} has no {{{key}}} to fill")
+        text = text.replace("{" + key + "}", str(value))
+    return text
+
+
+def write_deck(template, folder, prefix, found, range_name, fills):
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing; run make model")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Copy the kit's ngspice settings, because the SKY130 models need its compatibility mode
+    shutil.copyfile(found.spiceinit, folder / ".spiceinit")
+    values = {
+        "header": found.header,
+        "cells": found.cells,
+        "benches": ROOT / "benches",
+        "card": found.card,
+        "osdi": OSDI,
+        "prefix": prefix,
+        "range_high": RANGES[range_name],
+    }
+    values.update(fills)
+    path = folder / f"{prefix}.sp"
+    path.write_text(fill(template, values))
+    return path
+
+
+def run_ngspice(tag, deck):
+    """Run one deck in batch in its own folder and fail on any ngspice error."""
+    folder = deck.parent
+    log = folder / f"{deck.stem}.log"
+    where = f"{folder.parent.name}/{folder.name}/{deck.name}"
+    progress(tag, f"running {where}")
+    start = time.monotonic()
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+
+    # Split progress lines, because an error can follow a carriage return on the same line
+    lines = log.read_text(errors="replace").replace("\r", "\n").splitlines()
+    errors = [line.strip() for line in lines if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
+        raise MeasureError(f"{deck.name} failed: {shown} (see {log})")
+    seconds = time.monotonic() - start
+    progress(tag, f"{where} done in {seconds:.0f} s")
+    return seconds
+
+
+def run_all(tag, jobs, workers=MAX_WORKERS):
+    """Run (key, deck) jobs at most workers at once; a failed deck is returned as its error."""
+    workers = max(1, min(workers, MAX_WORKERS))
+
+    def one(job):
+        key, deck = job
+        try:
+            return key, run_ngspice(tag, deck), None
+        except MeasureError as error:
+            progress(tag, f"error: {error}")
+            return key, None, str(error)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
