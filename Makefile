@@ -7,8 +7,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RUNS ?= build/signoff
 
-.PHONY: function review layout plot model crossings test pytest signoff lock clean
+.PHONY: function review layout plot model datasheet crossings test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -27,6 +28,11 @@ layout:
 # Redraw the layout plot of the documents
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/senbal_core.gds doc/core_layout.png
+
+# Draw the datasheet curves and write its table from the sign-off runs
+# RUNS may list several folders, and each configuration's run is taken from the first that holds it.
+datasheet:
+	$(PYTHON) -m measure.datasheet --runs $(RUNS) --out doc --readme README.md
 
 # Compile the behavioural model
 model: build/model/senbal.osdi
