@@ -208,13 +208,37 @@ def read_report(run):
     return report
 
 
-def differing_inputs(report):
-    """Input files of the run whose bytes differ in this work tree."""
+def gds_without_dates(data):
+    """A GDS stream with the dates of its BGNLIB and BGNSTR records set to zero."""
+    data = bytearray(data)
+    offset = 0
+    while offset + 4 <= len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length < 4:
+            break
+        if data[offset + 2] in (0x01, 0x05):
+            data[offset + 4:offset + length] = bytes(length - 4)
+        offset += length
+    return bytes(data)
+
+
+def differing_inputs(report, other_root=None):
+    """Input files of the run whose bytes differ in this work tree.
+
+    Magic stamps every GDS it writes with the time, so a GDS counts as equal when the run's own
+    copy, read from other_root, differs from ours in its dates alone.
+    """
     differing = []
     for name, digest in report["inputs"].items():
         path = ROOT / name
-        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
-            differing.append(name)
+        if path.is_file() and hashlib.sha256(path.read_bytes()).hexdigest() == digest:
+            continue
+        theirs = other_root / name if other_root else None
+        if path.suffix == ".gds" and path.is_file() and theirs and theirs.is_file() and \
+                hashlib.sha256(theirs.read_bytes()).hexdigest() == digest and \
+                gds_without_dates(theirs.read_bytes()) == gds_without_dates(path.read_bytes()):
+            continue
+        differing.append(name)
     return differing
 
 
@@ -369,16 +393,18 @@ def run_name(config):
     return f"signoff run signoff/{config}.toml"
 
 
-def provenance(reports, entries):
+def provenance(runs, reports, entries):
     """Each run with its signoff version, verdict and how far its inputs match this work tree."""
     rows = {entry.line.row for entry in entries}
     lines = []
     for name in CONFIGS:
         report = reports[name]
-        differing = differing_inputs(report)
+        # The run folder is ROOT/build/signoff/NAME, so its project root is three levels up
+        differing = differing_inputs(report, runs[name].resolve().parents[2])
         details = f"(signoff {report['version']}) ended in SIGNOFF {report['verdict']}."
         if differing:
-            details += (f" {len(differing)} of its {len(report['inputs'])} input files differ from this work tree "
+            verb = "differs" if len(differing) == 1 else "differ"
+            details += (f" {len(differing)} of its {len(report['inputs'])} input files {verb} from this work tree "
                         f"({', '.join(differing)}).")
         else:
             details += f" Its {len(report['inputs'])} input files are identical to those of this work tree."
@@ -567,11 +593,10 @@ def plot_im3(runs, out):
             axis.axvline(lower.iip3_dbm, color="0.4", linewidth=0.8, linestyle=":")
             intercept = lower.fundamental_dbv + (lower.iip3_dbm - lower.pin_dbm)
             axis.annotate(f"IIP3 {lower.iip3_dbm:.1f} dBm at tt", (lower.iip3_dbm, intercept),
-                          xytext=(-6, -14), textcoords="offset points", ha="right", fontsize=7)
+                          xytext=(-8, -22), textcoords="offset points", ha="right", fontsize=7)
         axis.grid(True, linewidth=0.3)
         axis.set_ylabel("output (dBV)")
-        mark(axis, f"{name} range, 1.00 GHz (o) and IM3 at 0.95 GHz (s), extracted core, senbal.toml run, "
-                   "iip3 bench")
+        mark(axis, f"{name} range, 1.00 GHz (o) and IM3 at 0.95 GHz (s), extracted core, senbal.toml run")
     axes[0].legend(fontsize=7, ncol=4, loc="upper left")
     axes[-1].set_xlabel("input power per tone (dBm)")
     save(figure, out / "im3.png")
@@ -652,7 +677,7 @@ def main(argv=None):
 
         # Write the table into both documents
         entries, reports = gather(runs)
-        sources = provenance(reports, entries)
+        sources = provenance(runs, reports, entries)
         for command, details in sources:
             progress(f"{command} {details}")
         replace_block(arguments.out / "datasheet.rst", rst_block(entries, sources), TABLE_BEGIN, TABLE_END)
