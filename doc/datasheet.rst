@@ -521,7 +521,8 @@ The band from 0.4 to 2.4 GHz is shaded.
    Fundamental at 1.00 GHz and IM3 product at 0.95 GHz against the power of
    each tone, extracted core, from the two levels 6 dB apart of the iip3
    bench. The solid and dashed lines have slopes of 1 and 3 through the lower
-   level at tt, and they meet at the IIP3 of the table.
+   level at tt, and they meet at the IIP3 of the table. The orange dashed
+   curves are the fitted model's sweep at tt from ``make linearity``.
 
 .. figure:: datasheet/supply_gain.png
 
@@ -541,8 +542,18 @@ gain of each range, the input match, a cubic term and the supply coupling. The
 model bench fits its parameters at every corner from block simulations of the
 transistors with the extracted core, writes them to ``model.spice`` in the run
 folder, and then simulates the fitted model in the same surroundings. The
-model rows of the table come from that second simulation. The long blocker
-spectra are not in the model yet.
+model rows of the table come from that second simulation, except the 1 dB
+compression points, which come from the model's sweep of input level
+(``make linearity``). The model holds no noise.
+
+The long records that the transistors cannot carry in CI run on the fitted
+model, and the guide Model records gives them in
+full with their commands and corners. ``make linearity`` sweeps the input
+from -40 to 0 dBm per tone for the IIP3 and the 1 dB compression point.
+``make blocker`` places two primary users at 0.90 and 1.00 GHz and a -80 dBm
+weak tone in each of the spectrum holes at 0.95 and 1.10 GHz, and reports the
+weak tones' desensitization and the intermodulation that falls into the holes
+against the blocker level.
 
 Layout
 ------
@@ -566,8 +577,9 @@ No silicon has been measured. Note the following limits of the runs:
 * The noise figure comes from .noise alone. ngspice devices are silent in a
   transient, so the noise of the switching neighbour on the rail is not
   simulated.
-* IM3 is simulated at two levels per range, and the IIP3 is extrapolated from
-  them. No full sweep against input level was run.
+* IM3 of the transistors is simulated at two levels per range, and the IIP3
+  is extrapolated from them. The full sweep against input level and the
+  blocker records run on the model alone.
 * Mismatch is simulated only for the supply gain and the bias currents, with
   20 fixed-seed samples at tt.
 * The crossings of the corner ranges (``make crossings``) are run outside the

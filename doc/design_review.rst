@@ -284,3 +284,54 @@ Planted faults
    * - switch_branches
      - The two range switch drains swapped onto each other's branch in the layout.
      - LVS of the core configuration.
+   * - outn_coupling_cap
+     - The coupling capacitor of the outn follower drawn at the size of a mixer-load capacitor (6.93 um square, 100 fF) in place of 22.21 um square (1 pF).
+     - Row gain_high of the senbal configuration (sparam bench, 9.90 dB at tt and 9.03 dB at slow_hot against at least 10 dB). The model bench carries it, as below.
+
+The fault outn_coupling_cap lets the follower gate divide the common-source
+signal down, so the two paths no longer add equally at the output. The model
+bench was run at tt on this tree and on a copy with the fault's patch applied
+(``signoff sim signoff/senbal.toml model --corner tt``, extracted core). The
+fitted parameters and the printed figures move as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As designed
+     - With the fault
+   * - Fitted gain, high and low range
+     - 11.02 and 5.83 V/V
+     - 9.68 and 5.03 V/V
+   * - Fitted poles, high range
+     - 3.21 and 6.69 GHz
+     - 2.87 and 7.89 GHz
+   * - Fitted output resistance, high and low range
+     - 43.2 and 42.0 ohm
+     - 51.2 and 50.2 ohm
+   * - Fitted v_limit, high and low range
+     - 93.3 and 144.1 mV
+     - 98.1 and 145.7 mV
+   * - Model gain at 1 GHz, high and low range
+     - 14.47 and 9.24 dB
+     - 13.19 and 7.88 dB
+   * - Model IIP3, high and low range
+     - -5.03 and -1.18 dBm
+     - -4.61 and -1.08 dBm
+   * - Model supply gain, largest from 1 MHz to 1 GHz
+     - -25.1 dB
+     - -4.1 dB
+   * - Model S11 at 2.4 GHz, high range
+     - -9.49 dB
+     - -9.49 dB
+   * - Model gain error against the transistors
+     - 0.055 dB
+     - 0.024 dB
+
+The input match is unchanged, because the fault lies behind the core. The
+supply gain rises by 21 dB, because at tens of megahertz the small capacitor
+no longer holds the outn follower gate to cs_out, and the gate follows its
+bias line instead. The transistor record of the same run peaks at the same
+-4.1 dB (at 26.7 MHz), so the row psrr fails with the fault as well. That row is already
+missed on the design and stands in the pending list, so the fault is declared
+against gain_high alone.

@@ -33,6 +33,7 @@ NETLISTS = ("layout", "schematic")
 
 # The senbal run reads the core from its layout, but values.csv says schematic there because the
 # bias and followers have none, so the mark of each run is checked against its inputs instead.
+RECORDS = {"linearity": "make linearity", "blocker": "make blocker"}
 SOURCES = {"senbal": "extracted", "core": "extracted", "dc": "schematic"}
 CORE_LAYOUT = "build/layout/senbal_core.gds"
 
@@ -76,6 +77,7 @@ class Line:
     unit: str = ""
     digits: int = 2
     source: str = ""
+    range: str = ""
 
 
 LINES = (
@@ -115,6 +117,10 @@ LINES = (
          source="model"),
     Line("Model supply gain, largest from 1 MHz to 1 GHz", "senbal", bench="model",
          figure="model_supply_gain_max_db", unit="dB", digits=1, source="model"),
+    Line("Input 1 dB compression point, high range, 1 GHz tone", "linearity", figure="p1db_dbm", range="high",
+         unit="dBm", source="model"),
+    Line("Input 1 dB compression point, low range, 1 GHz tone", "linearity", figure="p1db_dbm", range="low",
+         unit="dBm", source="model"),
     Line("Vds less vdsat of M1, high range", "dc", row="headroom_m1", digits=0),
     Line("Vds less vdsat of M1C, high range", "dc", row="headroom_m1c", digits=0),
     Line("Vds less vdsat of M2, high range", "dc", row="headroom_m2", digits=0),
@@ -144,6 +150,47 @@ def find_runs(folders):
             raise MeasureError(f"no folder holds {name}/spec/values.csv (searched {searched}); "
                                f"run signoff run signoff/{name}.toml")
     return runs
+
+
+def read_records(folder):
+    """Results of the model records, keyed by bench."""
+    records = {}
+    for name, target in RECORDS.items():
+        path = Path(folder) / name / "results.json"
+        if not path.is_file():
+            raise MeasureError(f"{path}: file not found; run {target}")
+        try:
+            result = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise MeasureError(f"{path}: not JSON ({error})") from None
+        for key in ("bench", "command", "date", "runs"):
+            if key not in result:
+                raise MeasureError(f"{path}: no '{key}' entry")
+        if result["bench"] != name:
+            raise MeasureError(f"{path}: holds the {result['bench']} records, not the {name} records")
+        records[name] = result
+        progress(f"{name}: records {path}, run on {result['date']}")
+    return records
+
+
+def record_values(line, result):
+    """A figure of the model records at each corner, for the range of the line."""
+    values = {}
+    for entry in result["runs"]:
+        if entry.get("range") != line.range:
+            continue
+        if entry.get("status") != "measured":
+            raise MeasureError(f"{RECORDS[result['bench']]} failed at {entry['corner']}, {line.range} range: "
+                               f"{entry.get('error', 'no error given')}")
+        value = entry.get(line.figure)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{RECORDS[result['bench']]} gives no number for {line.figure} at "
+                               f"{entry['corner']}, {line.range} range")
+        values[entry["corner"]] = float(value)
+    missing = [corner for corner in CORNERS if corner not in values]
+    if missing:
+        raise MeasureError(f"{RECORDS[result['bench']]} holds no {line.range} range run at {', '.join(missing)}")
+    return values
 
 
 def read_values(path):
@@ -333,7 +380,7 @@ def worst_where(spec, values):
     return ""
 
 
-def gather(runs):
+def gather(runs, records):
     tables = {name: read_values(run / "spec" / "values.csv") for name, run in runs.items()}
     reports = {name: read_report(run) for name, run in runs.items()}
     limits = {name: read_limits(name) for name in runs}
@@ -358,6 +405,8 @@ def gather(runs):
                 raise MeasureError(f"{runs[line.config]}/spec/values.csv has no value of row {line.row}")
             if line.row not in statuses[line.config]:
                 raise MeasureError(f"{runs[line.config]}/report.json gives no status of row {line.row}")
+        elif line.config in RECORDS:
+            values = record_values(line, records[line.config])
         elif line.bench == "report":
             figures = reports[line.config]["figures"]
             if line.figure not in figures:
@@ -375,7 +424,7 @@ def gather(runs):
                 values[corner] = printed[folder][line.figure]
         minimum, typical, maximum = spread(line, values)
         status = statuses[line.config][line.row] if line.row else ""
-        source = line.source or SOURCES[line.config]
+        source = line.source or SOURCES.get(line.config, "")
         if line.source == "model" and line.row:
             source = f"model against {SOURCES[line.config]}"
         where = worst_where(spec, values)
@@ -393,7 +442,7 @@ def run_name(config):
     return f"signoff run signoff/{config}.toml"
 
 
-def provenance(runs, reports, entries):
+def provenance(runs, reports, entries, records):
     """Each run with its signoff version, verdict and how far its inputs match this work tree."""
     rows = {entry.line.row for entry in entries}
     lines = []
@@ -416,6 +465,9 @@ def provenance(runs, reports, entries):
         if others:
             details += " Besides the missed rows, it failed " + "; ".join(others) + "."
         lines.append((run_name(name), details))
+    for name, result in records.items():
+        lines.append((RECORDS[name], f"(``{result['command']}``) ran on {result['date']} on the model parameters "
+                                     "that the model bench fitted at each corner (``make fit``)."))
     return lines
 
 
@@ -423,8 +475,9 @@ HEADINGS = ("Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Source
 
 
 def cells(entry):
+    run = RECORDS.get(entry.config, f"{entry.config}.toml")
     return (entry.line.label, entry.minimum, entry.typical, entry.maximum, entry.unit, entry.limit, entry.status,
-            entry.source, f"{entry.config}.toml")
+            entry.source, run)
 
 
 def missed_sentences(entries):
@@ -569,9 +622,19 @@ def plot_noise(runs, out):
     save(figure, out / "noise_figure.png")
 
 
-def plot_im3(runs, out):
+def plot_im3(runs, linearity, out):
     figure, axes = new_figure(2, 5.0)
     for axis, name in zip(axes, RANGES):
+
+        # Draw the model's sweep at tt behind the transistor levels
+        sweep = [entry for entry in linearity["runs"] if entry.get("corner") == "tt" and entry.get("range") == name]
+        if len(sweep) != 1 or sweep[0].get("status") != "measured":
+            raise MeasureError(f"{RECORDS['linearity']} holds no measured tt run of the {name} range")
+        levels = sweep[0]["levels"]
+        pins = [level["two_tone_pin_dbm"] for level in levels]
+        axis.plot(pins, [level["fundamental_dbv"] for level in levels], label="model sweep, tt", **MODEL_STYLE)
+        axis.plot(pins, [level["im3_dbv"] for level in levels], **MODEL_STYLE)
+
         for corner in CORNERS:
             folder = corner_folder(runs, "iip3", corner)
             levels = [_two_tone(folder, f"iip3_{name}_{step}") for step in (1, 2)]
@@ -596,7 +659,8 @@ def plot_im3(runs, out):
                           xytext=(-8, -22), textcoords="offset points", ha="right", fontsize=7)
         axis.grid(True, linewidth=0.3)
         axis.set_ylabel("output (dBV)")
-        mark(axis, f"{name} range, 1.00 GHz (o) and IM3 at 0.95 GHz (s), extracted core, senbal.toml run")
+        mark(axis, f"{name} range, 1.00 GHz (o) and IM3 at 0.95 GHz (s), extracted core, senbal.toml run; "
+                   "model sweep from make linearity")
     axes[0].legend(fontsize=7, ncol=4, loc="upper left")
     axes[-1].set_xlabel("input power per tone (dBm)")
     save(figure, out / "im3.png")
@@ -659,10 +723,13 @@ def main(argv=None):
                         help="folders holding senbal/, core/ and dc/; each run is taken from the first that has it")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="document folder (default: doc)")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    parser.add_argument("--records", type=Path, default=ROOT / "build",
+                        help="folder holding linearity/ and blocker/ from make linearity and make blocker")
     arguments = parser.parse_args(argv)
 
     try:
         runs = find_runs(arguments.runs)
+        records = read_records(arguments.records)
 
         # Draw the curves
         plots = arguments.out / "datasheet"
@@ -670,14 +737,14 @@ def main(argv=None):
         for name in RANGES:
             plot_gain_s11(runs, plots, name)
         plot_noise(runs, plots)
-        plot_im3(runs, plots)
+        plot_im3(runs, records["linearity"], plots)
         plot_supply(runs, plots)
         plot_startup(runs, plots)
         check_layout_plot(arguments.out / "core_layout.png")
 
         # Write the table into both documents
-        entries, reports = gather(runs)
-        sources = provenance(runs, reports, entries)
+        entries, reports = gather(runs, records)
+        sources = provenance(runs, reports, entries, records)
         for command, details in sources:
             progress(f"{command} {details}")
         replace_block(arguments.out / "datasheet.rst", rst_block(entries, sources), TABLE_BEGIN, TABLE_END)

@@ -50,6 +50,33 @@ def write_runs(root, drop_row=None, drop_figure=None):
     return runs
 
 
+def records_of(status="measured", drop_corner=None):
+    """Model records with a figure for every record line of the table."""
+    records = {}
+    for name in datasheet.RECORDS:
+        runs = []
+        for index, corner in enumerate(datasheet.CORNERS):
+            if corner == drop_corner:
+                continue
+            for range_name in datasheet.RANGES:
+                entry = {"corner": corner, "range": range_name, "status": status}
+                if status == "measured":
+                    entry.update({line.figure: -10.0 + index for line in datasheet.LINES if line.config == name})
+                else:
+                    entry["error"] = "ngspice stopped"
+                runs.append(entry)
+        records[name] = {"bench": name, "command": f"python3 -m measure.{name}", "date": "2026-01-01",
+                         "runs": runs}
+    return records
+
+
+def write_records(root, records):
+    for name, result in records.items():
+        (root / name).mkdir(parents=True)
+        (root / name / "results.json").write_text(json.dumps(result))
+    return root
+
+
 def test_values_are_read_by_row_and_corner(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nnf_high,tt,4.48,dB,schematic\nnf_high,tt sample 2,5,dB,layout\n")
@@ -80,7 +107,7 @@ def test_missing_values_file_fails(tmp_path):
 
 
 def test_table_takes_every_line(tmp_path):
-    entries, _ = datasheet.gather(write_runs(tmp_path))
+    entries, _ = datasheet.gather(write_runs(tmp_path), records_of())
     assert len(entries) == len(datasheet.LINES)
     by_row = {entry.line.row: entry for entry in entries if entry.line.row}
     assert (by_row["nf_high"].minimum, by_row["nf_high"].typical, by_row["nf_high"].maximum) == \
@@ -90,16 +117,40 @@ def test_table_takes_every_line(tmp_path):
     assert by_row["psrr_mismatch"].typical == "2.5"
     assert by_row["headroom_m1"].source == "schematic"
     assert by_row["model_gain"].source == "model against extracted"
+    compression = [entry for entry in entries if entry.line.figure == "p1db_dbm"]
+    spreads = [(entry.minimum, entry.typical, entry.maximum) for entry in compression]
+    assert spreads == [("-10.00", "-10.00", "-7.00")] * 2
+    assert datasheet.cells(compression[0])[-2:] == ("model", "make linearity")
+
+
+def test_records_are_read_from_their_folders(tmp_path):
+    records = datasheet.read_records(write_records(tmp_path, records_of()))
+    assert set(records) == set(datasheet.RECORDS)
+
+
+def test_missing_records_fail(tmp_path):
+    with pytest.raises(MeasureError, match="run make linearity"):
+        datasheet.read_records(tmp_path)
+
+
+def test_failed_record_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="make linearity failed at tt, high range: ngspice stopped"):
+        datasheet.gather(write_runs(tmp_path), records_of(status="failed"))
+
+
+def test_record_corner_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no high range run at slow_cold"):
+        datasheet.gather(write_runs(tmp_path), records_of(drop_corner="slow_cold"))
 
 
 def test_missing_row_fails(tmp_path):
     with pytest.raises(MeasureError, match="no value of row nf_high"):
-        datasheet.gather(write_runs(tmp_path, drop_row="nf_high"))
+        datasheet.gather(write_runs(tmp_path, drop_row="nf_high"), records_of())
 
 
 def test_missing_printed_figure_fails(tmp_path):
     with pytest.raises(MeasureError, match="no log prints the figure vdd_half_v"):
-        datasheet.gather(write_runs(tmp_path, drop_figure="vdd_half_v"))
+        datasheet.gather(write_runs(tmp_path, drop_figure="vdd_half_v"), records_of())
 
 
 def test_run_without_the_core_layout_fails(tmp_path):
@@ -108,7 +159,7 @@ def test_run_without_the_core_layout_fails(tmp_path):
     report["inputs"] = {}
     (runs["senbal"] / "report.json").write_text(json.dumps(report))
     with pytest.raises(MeasureError, match="does not read build/layout/senbal_core.gds"):
-        datasheet.gather(runs)
+        datasheet.gather(runs, records_of())
 
 
 def test_block_replaces_only_between_markers(tmp_path):

@@ -157,6 +157,33 @@ On the schematic with no wire load on the core, the same poles sit at 2.95 and
 the resistor arrays and the full-length source and drain metal of the
 generator cells take the difference.
 
+## Behavioural model
+
+`model/senbal.va` (module `senbal_va`) has the ports of the transistor top
+level (rfin, outp, outn, range, vdd, vss), so a testbench can place either. It
+holds one parameter set for each range, and the range pin selects between them
+as the transistors do: a pull-up of 1.2 Mohm reads an open pin as high. The
+model is written in continuous time, with `ddt` and plain expressions only.
+
+| Stage | Parameters (each with `_high` and `_low`) | Equation |
+|---|---|---|
+| Input | `c_couple` (F), `g_in` (S), `c_in` (F) | the coupling capacitor in series with a conductance and a capacitance at node x, which set S11 |
+| Compression | `v_limit` (V) | `v_limit tanh(V(rfin) / v_limit)`, whose cubic term is `-V(rfin)^3 / (3 v_limit^2)` |
+| Gain | `gain` (V/V), `f_highpass_1`, `f_highpass_2`, `f_pole_1`, `f_pole_2` (Hz) | two first-order high-pass corners, then two real poles |
+| Supply coupling | `supply_high_1` to `supply_high_16`, `supply_low_1` to `supply_low_16` (V/V) | the vdd ripple through 16 first-order high-pass sections at fixed corners from 0.5 MHz to 10 GHz, each with its fitted residue, added to the differential output |
+| Outputs | `v_common` (V), `r_out` (ohm) | each output a Thevenin source of `v_common` plus or minus half the differential voltage, behind `r_out` |
+| Supply current | `i_supply` (A) | drawn from vdd |
+
+The model bench (`signoff sim signoff/senbal.toml model`) fits the parameters
+at the corner that signoff gives. It runs the short transistor records (.ac of
+both ranges, a test current into each output, the supply .ac and a two-tone
+record at one level) with the extracted core, fits them with scipy, writes the
+card `.model senbal_fitted senbal_va` into `model.spice` of its run folder,
+then runs the same records on the fitted model. The row model_gain judges the
+largest gain difference at 1 GHz. `make fit` keeps the cards of the four
+corners in `build/model_fit`, and `make linearity` and `make blocker` run the
+long records on them (see the guide Model records). The model holds no noise.
+
 ## Using the project
 
 The project needs the sign-off command `signoff`, ngspice 45, the SKY130 PDK
@@ -172,7 +199,11 @@ under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`
 | `make plot` | redraws `doc/core_layout.png` from that GDS with the klayout module of `$PYTHON_EXE` |
 | `make function` | runs the whole circuit from power-up at tt and prints the gain and power |
 | `make review` | runs the operating-point table at every corner and the whole circuit with the range pin open |
-| `make datasheet` | draws the datasheet curves in `doc/datasheet/` and writes the table of `doc/datasheet.rst` and of this README from `build/signoff` (or the folders in `RUNS`) |
+| `make model` | compiles `model/senbal.va` with OpenVAF into `build/model/senbal.osdi` |
+| `make fit` | runs the model bench at the four corners into `build/model_fit`, which leaves one fitted model card for each corner |
+| `make linearity` | sweeps the fitted model from -40 to 0 dBm per tone in both ranges for its IIP3 and 1 dB compression point, and rewrites `doc/model_records.rst` |
+| `make blocker` | runs the fitted model beside two blockers and two weak tones in spectrum holes, and rewrites `doc/model_records.rst` |
+| `make datasheet` | draws the datasheet curves in `doc/datasheet/` and writes the table of `doc/datasheet.rst` and of this README from `build/signoff` (or the folders in `RUNS`) and the records in `build/linearity` and `build/blocker` |
 | `make crossings` | runs the op, sparam and startup benches once at three crossings of the corner ranges, outside CI |
 | `make test` | runs the pytest cases of the measurement code, draws the core, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/senbal.toml BENCH --corner tt` | runs one bench at one corner while you design |
@@ -182,7 +213,7 @@ calls it. It runs three configurations, each printing its wall time.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/senbal.toml` | models | every row of the specification, with the core extracted and the bias and followers from their schematics |
+| `signoff/senbal.toml` | models | every row of the specification, with the core extracted and the bias and followers from their schematics, and the planted circuit fault that the model carries |
 | `signoff/core.toml` | analog | DRC and LVS of the drawn core, its extraction, the capacitance at node x, and the planted layout fault |
 | `signoff/dc.toml` | models | the headroom and bias-spread rows from the op bench on the schematic, and the planted circuit fault |
 
@@ -196,12 +227,13 @@ unchanged.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, the core and top-level assemblies, and the wire-load estimates of the nets outside the core |
+| `model/` | the Verilog-A behavioural model, compiled by OpenVAF |
 | `layout/` | the Magic script that draws the core and the script of its plot |
 | `benches/` | the ngspice benches and the bench surroundings in `env.spice` |
 | `measure/` | the Python measurement code that the benches run as their post script |
 | `tests/` | pytest cases of the measurement code; records that the project writes are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and the crossings configuration run by `make crossings` |
-| `doc/` | the datasheet with its generated curves, the design review, the core layout plot and one note for each design failure |
+| `doc/` | the datasheet with its generated curves, the model records, the design review, the core layout plot and one note for each design failure |
 
 ## Benches
 
@@ -221,6 +253,7 @@ sky130_fd_sc_hd inverter chain (inv_2 to inv_16 into 2 pF) switches at
 | stability | three-port .sp with DC-blocked output ports, both ranges, to 10 GHz | smallest Rollett K and largest abs(delta) of the single-ended to differential two-port |
 | startup | 10 us supply ramp, 15 us | settling time of the common-gate current, and the supply at which it first reaches half its final value |
 | function | whole circuit from a 100 ns supply ramp, -40 dBm tone at 1 GHz, 1 us | gain and power over the last 200 ns |
+| model | the short transistor runs that fit the model (.ac of both ranges, output injections, supply .ac, a two-tone record at one level), then the same runs on the fitted model | largest gain error of the model at 1 GHz, and the model's gain, S11 at 0.4 and 2.4 GHz, IIP3 and supply gain |
 | core | .ac of the core alone, 0.4 to 2.4 GHz, bias from bench sources | capacitance and conductance from node x to ground |
 
 The noise of a clocked circuit is not simulated, because ngspice devices are
