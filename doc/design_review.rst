@@ -286,7 +286,7 @@ Planted faults
      - LVS of the core configuration.
    * - outn_coupling_cap
      - The coupling capacitor of the outn follower drawn at the size of a mixer-load capacitor (6.93 um square, 100 fF) in place of 22.21 um square (1 pF).
-     - Row gain_high of the senbal configuration (sparam bench, 9.90 dB at tt and 9.03 dB at slow_hot against at least 10 dB). The model bench carries it, as below.
+     - Row gain_high of the senbal configuration (``signoff run signoff/senbal.toml --only faults``, extracted core, 9.90 dB at tt and 9.03 dB at slow_hot against at least 10 dB). The model bench carries it, as below.
 
 The fault outn_coupling_cap lets the follower gate divide the common-source
 signal down, so the two paths no longer add equally at the output. The model
