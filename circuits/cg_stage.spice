@@ -23,16 +23,17 @@ XRb2 x vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
 * gm + gmb near 16 mS with 1/Rb gives the 50 ohm match; drains outside so x carries the smaller junction
 XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=123 ps=103
 
-* cascode, 18 uA/um
-* narrow enough to keep cg_out near 100 fF, wide enough for the vcas headroom
-XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+* cascode, 19 uA/um
+* 60 um lifts d1, so M1 stays out of triode at the slow corners with tt cascode levels.
+* Four 15 um fingers keep the drains inside both halves, for the cg_out pole.
+XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=13.1 pd=61.2 ps=91.7
 
-* replica, one finger of M1 and of M1C over 10 Rb
+* replica, a tenth of M1 and of M1C over 10 Rb
 * cascoded so the replica sees the same Vds as M1; icg = I1/10
 * 10 Rb is five units of Rb in series, so the ratio holds over the corners and the resistor
 * mismatch stays under a third of that of the 10 um finger
 XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRr1 xr xr1 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
 XRr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
 XRr3 xr2 xr3 vss sky130_fd_pr__res_high_po w=5.73 l=8.236

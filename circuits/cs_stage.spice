@@ -7,20 +7,20 @@
 XCc1 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCc2 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
-* input device, 7.5 mA at 23 uA/um
-* gm2 near 71 mS; its channel noise is the largest term of the noise figure. The lower
-* density raises gm/Id, so I2 R2 leaves M2C about 0.1 V more at 1.71 V and 85 C.
-XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=24 ad=43.5 as=47.0 pd=336 ps=363
+* input device, 7.5 mA at 27 uA/um
+* gm2 near 66 mS; its channel noise is the largest term of the noise figure. Its gate
+* capacitance lies behind Cc at node x, so the fingers are 11.5 um and not wider.
+XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=276 l=0.15 nf=24 ad=40.0 as=43.4 pd=283 ps=307
 
 * cascode with its own gate level, since the source of M2 is at ground
 * L 0.3 raises its gm/gds to about 40 for supply rejection; 240 um keeps its drain
 * capacitance low enough for a cs_out pole near the cg_out pole
 XM2C cs_out vcas d2 vss sky130_fd_pr__nfet_01v8 w=240 l=0.3 nf=24 ad=34.8 as=37.7 pd=250 ps=270
 
-* replica, two 13.5 um fingers of M2 and 1/12 of M2C; ics = I2/12
+* replica, two 11.5 um fingers of M2 and 1/12 of M2C; ics = I2/12
 * two fingers, because the offset of a single finger against M2 alone moved I2 by more
 * than the 5 % its spread row allows
-XM2R d2r ics vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=2 ad=3.9 as=7.8 pd=27.6 ps=55.2
+XM2R d2r ics vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=2 ad=3.34 as=6.67 pd=23.58 ps=47.16
 XM2RC ics vcas d2r vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 
 * replica node bypass, 5 pF
