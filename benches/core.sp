@@ -3,6 +3,7 @@ SENBAL core capacitance at node x
 .include ../circuits/cs_stage.spice
 .include ../circuits/load_switch.spice
 .include ../circuits/senbal_core.spice
+.include ../circuits/bias.spice
 .include env.spice
 
 .param drive=1 probe=0
@@ -10,13 +11,11 @@ SENBAL core capacitance at node x
 * Device under test
 xdut rfin x cg_out cs_out icg ics vcas_cg vcas_cs vdd vdd 0 senbal_core
 
-* Supply, then the bias block's outputs at tt: 9 and 25 units of 12.5 uA and the
-* cascode levels from an operating point of the whole circuit on the schematic
+* Supply and bias
+* The bias block's schematic sets the operating point, because fixed tt levels put M1
+* at the edge of triode at the slow corners, which the circuit never sees.
 vsupply vdd 0 {vdd}
-iicg vdd icg 112.5u
-iics vdd ics 312.5u
-vcas_cg vcas_cg 0 1.40
-vcas_cs vcas_cs 0 1.18
+xbias icg ics vcas_cg vcas_cs vfg vsf vdd 0 bias
 
 * Output loads
 cload_cg cg_out 0 100f

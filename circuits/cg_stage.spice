@@ -20,7 +20,7 @@ XRb1 x vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
 XRb2 x vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
 
 * input device, 1.1 mA at 11 uA/um
-* gm + gmb near 16 mS with 1/Rb gives the 50 ohm match; drains outside so x carries the smaller junction
+* gm + gmb near 16 mS with 1/Rb gives the 50 ohm match
 XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=123 ps=103
 
 * cascode, 19 uA/um
