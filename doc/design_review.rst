@@ -157,7 +157,7 @@ estimate on the core nets, unless they say otherwise.
      - C(x) budget of 0.58 pF (schematic) and 0.69 pF (extracted).
      - serious
      - Coupling capacitor cut to 3.4 pF.
-     - core bench (core configuration): see the row cx_node. The wider M2 and the layout hold it above 0.69 pF at the slow corners. S11 holds.
+     - core bench, extracted (``signoff sim signoff/core.toml core``, biased by the bias block): 649 fF at tt, 669 fF at fast_cold, after M1C was widened to 60 um and the M2 fingers narrowed to 11.5 um. The three attempts are in the note on the capacitance at node x.
    * - B3
      - Poles at or above 3 GHz at slow_hot, matched.
      - serious

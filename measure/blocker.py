@@ -1,7 +1,6 @@
 """Weak tones in spectrum holes beside two blockers, on the fitted model"""
 
 import argparse
-import datetime
 import json
 import math
 import sys
@@ -179,66 +178,12 @@ def deck_fills(levels):
     }
 
 
-def finite_or_none(value):
-    return value if isinstance(value, (int, float)) and math.isfinite(value) else None
-
-
-def clean(result):
-    """Write minus infinity as null, because JSON has no infinity."""
-    if isinstance(result, dict):
-        return {key: clean(value) for key, value in result.items()}
-    if isinstance(result, list):
-        return [clean(value) for value in result]
-    if isinstance(result, float):
-        return finite_or_none(result)
-    return result
-
-
 def run(arguments):
-    out = Path(arguments.out)
     levels = tuple(int(level) for level in arguments.levels.split(","))
-    corners = arguments.corner.split(",")
-    started = datetime.datetime.now(datetime.timezone.utc)
-    summary = {"bench": "blocker", "command": arguments.command, "date": started.strftime("%Y-%m-%d"),
-               "levels_dbm": list(levels), "weak_dbm": WEAK_DBM, "window_s": WINDOW_SECONDS,
-               "step_s": STEP_SECONDS, "settle_s": SETTLE_SECONDS, "runs": []}
-
-    # Write one deck for each corner and range
-    jobs = []
-    failures = {}
-    for name in corners:
-        try:
-            found = fitted.corner(arguments.fit, name)
-        except MeasureError as error:
-            fitted.progress(TAG, f"error: {error}")
-            for range_name in fitted.RANGES:
-                failures[(name, range_name)] = str(error)
-            continue
-        for range_name in fitted.RANGES:
-            folder = out / name / range_name
-            deck = fitted.write_deck(DECK, folder, "blocker", found, range_name, deck_fills(levels))
-            jobs.append(((name, range_name), deck))
-
-    # Run the decks and measure each
-    for (name, range_name), seconds, error in fitted.run_all(TAG, jobs, arguments.jobs):
-        entry = {"corner": name, "range": range_name, "seconds": seconds}
-        if error is None:
-            try:
-                entry.update(measure_range(out / name / range_name, "blocker", levels))
-                entry["status"] = "measured"
-            except MeasureError as measure_error:
-                error = str(measure_error)
-        if error is not None:
-            entry.update({"status": "failed", "error": error})
-        summary["runs"].append(entry)
-    for (name, range_name), error in failures.items():
-        summary["runs"].append({"corner": name, "range": range_name, "status": "failed", "error": error})
-    summary["runs"].sort(key=lambda entry: (corners.index(entry["corner"]), entry["range"] != "high"))
-    summary["wall_s"] = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "results.json").write_text(json.dumps(clean(summary), indent=1) + "\n")
-    fitted.progress(TAG, f"results in {out / 'results.json'}")
-    return summary
+    summary = {"bench": "blocker", "levels_dbm": list(levels), "weak_dbm": WEAK_DBM, "window_s": WINDOW_SECONDS,
+               "step_s": STEP_SECONDS, "settle_s": SETTLE_SECONDS}
+    return fitted.run_corners(TAG, DECK, "blocker", arguments, deck_fills(levels),
+                              lambda folder, prefix: measure_range(folder, prefix, levels), summary)
 
 
 def remeasure(out, levels):
@@ -258,7 +203,7 @@ def remeasure(out, levels):
             entry["status"] = "measured"
         except MeasureError as error:
             entry.update({"status": "failed", "error": str(error)})
-    path.write_text(json.dumps(clean(summary), indent=1) + "\n")
+    path.write_text(json.dumps(fitted.clean(summary), indent=1) + "\n")
     return summary
 
 

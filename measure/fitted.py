@@ -1,5 +1,8 @@
 """Decks on the fitted model"""
 
+import datetime
+import json
+import math
 import shutil
 import subprocess
 import sys
@@ -111,3 +114,56 @@ def run_all(tag, jobs, workers=MAX_WORKERS):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
+
+
+def clean(result):
+    """Write minus infinity as null, because JSON has no infinity."""
+    if isinstance(result, dict):
+        return {key: clean(value) for key, value in result.items()}
+    if isinstance(result, list):
+        return [clean(value) for value in result]
+    if isinstance(result, float):
+        return result if math.isfinite(result) else None
+    return result
+
+
+def run_corners(tag, template, prefix, arguments, fills, measure, summary):
+    """Run one deck for each corner and range, measure it, and write results.json into the summary's run list."""
+    out = Path(arguments.out)
+    corners = arguments.corner.split(",")
+    started = datetime.datetime.now(datetime.timezone.utc)
+    summary.update({"command": arguments.command, "date": started.strftime("%Y-%m-%d"), "runs": []})
+
+    # Write one deck for each corner and range
+    jobs = []
+    for name in corners:
+        try:
+            found = corner(arguments.fit, name)
+        except MeasureError as error:
+            progress(tag, f"error: {error}")
+            summary["runs"] += [{"corner": name, "range": range_name, "status": "failed", "error": str(error)}
+                                for range_name in RANGES]
+            continue
+        for range_name in RANGES:
+            deck = write_deck(template, out / name / range_name, prefix, found, range_name, fills)
+            jobs.append(((name, range_name), deck))
+
+    # Run the decks and measure each
+    for (name, range_name), seconds, error in run_all(tag, jobs, arguments.jobs):
+        entry = {"corner": name, "range": range_name, "seconds": seconds}
+        if error is None:
+            try:
+                entry.update(measure(out / name / range_name, prefix))
+                entry["status"] = "measured"
+            except MeasureError as measure_error:
+                error = str(measure_error)
+        if error is not None:
+            entry.update({"status": "failed", "error": error})
+        summary["runs"].append(entry)
+    summary["runs"].sort(key=lambda entry: (corners.index(entry["corner"]), entry["range"] != "high"))
+    summary["wall_s"] = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "results.json").write_text(json.dumps(clean(summary), indent=1) + "\n")
+    progress(tag, f"results in {out / 'results.json'}")
+    return summary
+

@@ -1,14 +1,12 @@
 """IIP3 and 1 dB compression sweep on the fitted model"""
 
-import datetime
-import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import fitted, iip3
-from .blocker import clean, emf_amplitude, parser
+from .blocker import emf_amplitude, parser
 from .errors import MeasureError
 from .spectrum import tone_bins
 from .wrdata import read_wrdata
@@ -107,46 +105,10 @@ def deck_fills(levels):
 
 
 def run(arguments):
-    out = Path(arguments.out)
     levels = tuple(int(level) for level in arguments.levels.split(","))
-    corners = arguments.corner.split(",")
-    started = datetime.datetime.now(datetime.timezone.utc)
-    summary = {"bench": "linearity", "command": arguments.command, "date": started.strftime("%Y-%m-%d"),
-               "levels_dbm": list(levels), "step_s": STEP_SECONDS, "stop_s": STOP_SECONDS, "runs": []}
-
-    # Write one deck for each corner and range
-    jobs = []
-    for name in corners:
-        try:
-            found = fitted.corner(arguments.fit, name)
-        except MeasureError as error:
-            fitted.progress(TAG, f"error: {error}")
-            summary["runs"] += [{"corner": name, "range": range_name, "status": "failed", "error": str(error)}
-                                for range_name in fitted.RANGES]
-            continue
-        for range_name in fitted.RANGES:
-            deck = fitted.write_deck(DECK, out / name / range_name, "linearity", found, range_name,
-                                     deck_fills(levels))
-            jobs.append(((name, range_name), deck))
-
-    # Run the decks and measure each
-    for (name, range_name), seconds, error in fitted.run_all(TAG, jobs, arguments.jobs):
-        entry = {"corner": name, "range": range_name, "seconds": seconds}
-        if error is None:
-            try:
-                entry.update(measure_range(out / name / range_name, "linearity", levels))
-                entry["status"] = "measured"
-            except MeasureError as measure_error:
-                error = str(measure_error)
-        if error is not None:
-            entry.update({"status": "failed", "error": error})
-        summary["runs"].append(entry)
-    summary["runs"].sort(key=lambda entry: (corners.index(entry["corner"]), entry["range"] != "high"))
-    summary["wall_s"] = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "results.json").write_text(json.dumps(clean(summary), indent=1) + "\n")
-    fitted.progress(TAG, f"results in {out / 'results.json'}")
-    return summary
+    summary = {"bench": "linearity", "levels_dbm": list(levels), "step_s": STEP_SECONDS, "stop_s": STOP_SECONDS}
+    return fitted.run_corners(TAG, DECK, "linearity", arguments, deck_fills(levels),
+                              lambda folder, prefix: measure_range(folder, prefix, levels), summary)
 
 
 def main(argv=None):

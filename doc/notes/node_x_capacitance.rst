@@ -88,7 +88,9 @@ Attempts
 --------
 
 Each attempt changed device sizes in the schematic and the same sizes in
-`layout/core.tcl`, followed by `make layout`. The C at x figures come from
+`layout/core.tcl`, followed by `make layout`. The C at x figures of this
+section come from the core bench as it was then, with fixed tt bias and ics at
+312.5 uA (see `Bench correction`_). The C at x figures come from
 `signoff sim signoff/core.toml core` at the four corners, extracted and with
 `--schematic`. The other figures are extracted (`signoff sim
 signoff/senbal.toml sparam` at tt, slow_cold and slow_hot, and `noise` at
@@ -224,3 +226,18 @@ before is still met. The cost is 0.37 dB of gain and 0.06 dB of noise figure
 at slow_hot, where the gain keeps 0.12 dB above its row and the noise figure
 row was already missed, and 3.3 degrees of phase error at slow_cold, which
 keeps 0.5 degrees below its row.
+
+Bench correction
+----------------
+
+The core bench fed ics at 25 units (312.5 uA), while the bias block feeds 50
+units, so M2 ran at half its current. With ics at 625 uA and the other levels
+still fixed at tt, attempt 3 read 643, 691, 709 and 643 fF at tt, slow_hot,
+slow_cold and fast_cold (``signoff sim signoff/core.toml core``, extracted),
+because M1 still sat at the edge of triode at the slow corners. The bench now
+places the schematic of the bias block, so the core is biased as in the
+circuit at each corner. It then reads 649, 646, 631 and 669 fF with attempt 3,
+and 716, 721, 697 and 734 fF with the first core (the same command on a copy
+of the tree before attempt 3, extracted). The first core misses the row at
+every corner with the correct bias, so attempt 3 stays.
+

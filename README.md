@@ -143,7 +143,8 @@ switch node away from cg_out, which would otherwise couple about 7 fF and 5 fF.
 `signoff/core.toml` checks the drawn core (DRC, LVS, extraction) and holds one
 row on the core alone: the capacitance from node x to ground, measured by
 `benches/core.sp` from the two-port of rfin and x so that the input
-capacitor's branch is left out. The core is extracted with capacitance only.
+capacitor's branch is left out, with the core biased by the schematic of the
+bias block. The core is extracted with capacitance only.
 
 | Figure | Extracted | Run |
 |---|---|---|
@@ -254,7 +255,7 @@ sky130_fd_sc_hd inverter chain (inv_2 to inv_16 into 2 pF) switches at
 | startup | 10 us supply ramp, 15 us | settling time of the common-gate current, and the supply at which it first reaches half its final value |
 | function | whole circuit from a 100 ns supply ramp, -40 dBm tone at 1 GHz, 1 us | gain and power over the last 200 ns |
 | model | the short transistor runs that fit the model (.ac of both ranges, output injections, supply .ac, a two-tone record at one level), then the same runs on the fitted model | largest gain error of the model at 1 GHz, and the model's gain, S11 at 0.4 and 2.4 GHz, IIP3 and supply gain |
-| core | .ac of the core alone, 0.4 to 2.4 GHz, bias from bench sources | capacitance and conductance from node x to ground |
+| core | .ac of the core alone, 0.4 to 2.4 GHz, biased by the bias block | capacitance and conductance from node x to ground |
 
 The noise of a clocked circuit is not simulated, because ngspice devices are
 silent in a transient. The noise figure comes from .noise alone.
