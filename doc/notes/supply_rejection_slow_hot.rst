@@ -37,3 +37,8 @@ run at tt (extracted, 20 samples) reads -24.0 dB at worst, with 9 samples
 above -25 dB, because the wider M2 multiplies the gate ripple by more than the
 first core did. The row needs the gate level of M2 clean to -50 dB at the
 replica, which the bias does not give yet.
+
+After the node x change (M1C 60 um, M2 fingers 11.5 um), the sign-off run of
+``signoff/senbal.toml`` (extracted) reads -22.5 dB at slow_hot and -25.3 dB at
+fast_cold, and the mismatch run -24.4 dB at worst, with 3 of 20 samples above
+-25 dB.

@@ -260,8 +260,8 @@ sky130_fd_sc_hd inverter chain (inv_2 to inv_16 into 2 pF) switches at
 The noise of a clocked circuit is not simulated, because ngspice devices are
 silent in a transient. The noise figure comes from .noise alone.
 
-## What is not built yet
+## Open items
 
-The long blocker spectra of the Verilog-A model and the second planted circuit
-fault (the one that moves a figure of the model) are not built yet. They stand
-in `signoff/pending`, with every row not yet met.
+Every part of the specification is built. The rows that are still missed
+stand in `signoff/pending`, each with its best figure and the note that
+records its three attempts, and the results table above lists them.
