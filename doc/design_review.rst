@@ -101,8 +101,8 @@ estimate on the core nets, unless they say otherwise.
    * - V2
      - The output poles sat near the band edge, and M2C had been widened to slow cs_out down.
      - serious
-     - M2C cut to 240 um, M1C to 40 um, smaller switches.
-     - sparam pole_cg_ghz and pole_cs_ghz at slow_hot: 2.95 and 2.89 GHz (schematic), 2.30 and 2.35 GHz (extracted, after the branch arrays were separated). The gain row holds (10.49 dB at slow_hot, extracted). The 3 GHz budget is open.
+     - M2C cut to 240 um, M1C to 40 um, smaller switches. M1C later went back to 60 um for the capacitance at node x.
+     - sparam pole_cg_ghz and pole_cs_ghz at slow_hot: 2.70 and 2.92 GHz (schematic, ``signoff sim signoff/senbal.toml sparam --schematic --corner slow_hot``), 2.14 and 2.37 GHz (extracted, sign-off run), both after the node x change. The gain row holds (10.12 dB at slow_hot, extracted). The 3 GHz budget is open.
    * - V3
      - The followers lost 2.1 to 3.7 dB.
      - serious
@@ -112,12 +112,12 @@ estimate on the core nets, unless they say otherwise.
      - Noise at slow_hot and 2.4 GHz summed to F = 3.90, with M2, M1 and the followers largest.
      - serious
      - Balance of the paths restored by the M2C headroom, sink degeneration, smaller off branches.
-     - noise terms, extracted. slow_hot 2.4 GHz: M2 0.84, followers 0.45, M1 0.35, R1 0.26, Rb 0.20, R2 0.07, rest 0.21, NF 5.31 dB. tt 1 GHz: M2 0.70, Rb 0.20, R1 0.20, followers 0.17, M1 0.13, R2 0.06, rest 0.05, NF 4.02 dB. Open.
+     - noise terms, extracted (sign-off run after the node x change). slow_hot 2.4 GHz: M2 0.85, followers 0.48, M1 0.33, R1 0.26, rest 0.21, Rb 0.20, R2 0.08, NF 5.37 dB. tt 1 GHz: M2 0.69, R1 0.21, Rb 0.20, followers 0.18, M1 0.14, R2 0.06, rest 0.05, NF 4.07 dB. Open.
    * - V5
      - cg_out and cs_out carried unequal ripple fractions (0.984 and 0.938 at tt).
      - serious
      - Bias redesign, vcas_cg source without cascode.
-     - psrr, extracted: fractions 0.984 and 0.967 at tt, 0.975 and 0.924 at slow_hot. Supply gain -25.1 dB at tt, -22.1 dB at slow_hot, -24.7 dB at fast_cold. Open.
+     - psrr, extracted (sign-off run after the node x change): fractions 0.985 and 0.967 at tt, 0.977 and 0.924 at slow_hot. Supply gain -25.6 dB at tt, -22.5 dB at slow_hot, -25.3 dB at fast_cold. Open.
    * - V6
      - C(x) was printed as the apparent capacitance at rfin.
      - moderate

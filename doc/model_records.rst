@@ -56,14 +56,14 @@ with a Hann window.
    =========  =====  =========  ==========  =========  ==========  ============
    Corner     Range  Gain (dB)  IIP3 (dBm)  IM3 slope  P1dB (dBm)  Run time (s)
    =========  =====  =========  ==========  =========  ==========  ============
-   tt         high   14.47      -5.10       2.98       -14.02      465
-   tt         low    9.23       -1.27       2.99       -10.22      449
-   slow_hot   high   14.89      -7.65       2.96       -16.60      457
-   slow_hot   low    10.12      -2.53       2.98       -11.46      313
-   slow_cold  high   15.42      -7.43       2.97       -16.39      344
-   slow_cold  low    10.24      -3.24       2.98       -12.18      344
-   fast_cold  high   14.28      -2.22       2.99       -11.27      288
-   fast_cold  low    8.84       0.66        2.99       -8.36       296
+   tt         high   14.19      -4.95       2.98       -13.89      500
+   tt         low    8.98       -1.32       2.99       -10.29      490
+   slow_hot   high   14.60      -7.33       2.97       -16.23      500
+   slow_hot   low    9.85       -2.47       2.98       -11.42      283
+   slow_cold  high   15.16      -7.24       2.97       -16.16      286
+   slow_cold  low    10.00      -3.26       2.98       -12.21      281
+   fast_cold  high   14.04      -2.23       2.99       -11.28      281
+   fast_cold  low    8.61       0.42        2.99       -8.63       276
    =========  =====  =========  ==========  =========  ==========  ============
 
 Failures

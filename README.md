@@ -148,13 +148,13 @@ bias block. The core is extracted with capacitance only.
 
 | Figure | Extracted | Run |
 |---|---|---|
-| Core area | 57,541 um2 (329.4 x 174.7 um) | `signoff run signoff/core.toml` |
+| Core area | 57,742 um2 | `signoff run signoff/core.toml` |
 | DRC (KLayout deck, Magic full rules), LVS | clean, match | `signoff run signoff/core.toml` |
-| Capacitance at node x, core alone | 686 fF at tt, 799 fF at slow_cold | `signoff run signoff/core.toml` |
-| Poles of cg_out and cs_out at slow_hot | 2.30 and 2.35 GHz | `signoff run signoff/senbal.toml`, sparam |
+| Capacitance at node x, core alone | 649 fF at tt, 669 fF at fast_cold | `signoff run signoff/core.toml` |
+| Poles of cg_out and cs_out at slow_hot | 2.14 and 2.37 GHz | `signoff run signoff/senbal.toml`, sparam |
 
-On the schematic with no wire load on the core, the same poles sit at 2.95 and
-2.89 GHz (`signoff sim signoff/senbal.toml sparam --schematic`). The wiring,
+On the schematic with no wire load on the core, the same poles sit at 2.70 and
+2.92 GHz (`signoff sim signoff/senbal.toml sparam --schematic --corner slow_hot`). The wiring,
 the resistor arrays and the full-length source and drain metal of the
 generator cells take the difference.
 
@@ -205,7 +205,7 @@ under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`
 | `make linearity` | sweeps the fitted model from -40 to 0 dBm per tone in both ranges for its IIP3 and 1 dB compression point, and rewrites `doc/model_records.rst` |
 | `make blocker` | runs the fitted model beside two blockers and two weak tones in spectrum holes, and rewrites `doc/model_records.rst` |
 | `make datasheet` | draws the datasheet curves in `doc/datasheet/` and writes the table of `doc/datasheet.rst` and of this README from `build/signoff` (or the folders in `RUNS`) and the records in `build/linearity` and `build/blocker` |
-| `make crossings` | runs the op, sparam and startup benches once at three crossings of the corner ranges, outside CI |
+| `make crossings` | runs the op, sparam, psrr and startup benches once at three crossings of the corner ranges, outside CI |
 | `make test` | runs the pytest cases of the measurement code, draws the core, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/senbal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
