@@ -96,4 +96,5 @@ clean:
 
 # Run the shortest benches at the crossings of the corner ranges
 crossings:
-	$(SIGNOFF) sim signoff/crossings/crossings.toml op sparam psrr startup --schematic --samples 0 -j 4 --out build/crossings
+	$(SIGNOFF) sim signoff/crossings/crossings.toml op sparam startup --schematic --samples 0 -j 4 --out build/crossings
+	$(SIGNOFF) sim signoff/crossings/crossings.toml psrr --samples 0 -j 3 --out build/crossings_psrr

@@ -221,10 +221,12 @@ Crossings
 ---------
 
 The shortest bench of each block was run once, outside CI, at three crossings
-of the corner ranges (``make crossings``, schematic with no wire-load estimate
-on the core): fast_hot_low (ff, 1.71 V, 85 C), slow_cold_passives_low (ss,
-1.71 V, -40 C, low resistors and capacitors) and fast_cold_passives_high (ff,
-1.89 V, -40 C, high resistors and capacitors).
+of the corner ranges (``make crossings``) after the node x change:
+fast_hot_low (ff, 1.71 V, 85 C), slow_cold_passives_low (ss, 1.71 V, -40 C,
+low resistors and capacitors) and fast_cold_passives_high (ff, 1.89 V, -40 C,
+high resistors and capacitors). The op, sparam and startup benches ran on the
+schematic with no wire-load estimate on the core. The psrr bench ran with the
+extracted core, because it probes the gate of M2 by its extracted name.
 
 .. list-table::
    :header-rows: 1
@@ -234,35 +236,35 @@ on the core): fast_hot_low (ff, 1.71 V, 85 C), slow_cold_passives_low (ss,
      - slow_cold_passives_low
      - fast_cold_passives_high
    * - Gain, high range
-     - 11.45 dB
-     - 12.51 dB
-     - 14.28 dB
+     - 11.12 dB
+     - 12.17 dB
+     - 13.97 dB
    * - S11, high range
-     - -10.77 dB
-     - -9.55 dB
-     - -11.54 dB
+     - -10.95 dB
+     - -9.51 dB
+     - -11.80 dB
    * - Range step
-     - 5.10 dB
-     - 5.22 dB
-     - 5.85 dB
+     - 5.09 dB
+     - 5.21 dB
+     - 5.83 dB
    * - Phase error
-     - 2.7 deg
-     - 3.1 deg
-     - 4.9 deg
-   * - Supply gain
-     - -18.6 dB
-     - -23.0 dB
-     - -25.4 dB
+     - 6.1 deg
+     - 6.3 deg
+     - 8.3 deg
+   * - Supply gain (extracted)
+     - -19.0 dB
+     - -23.6 dB
+     - -25.9 dB
    * - M1, M1C, M2, M2C above vdsat
-     - 91, 455, 68, 134 mV
-     - 95, 710, 109, 457 mV
-     - 130, 1019, 88, 822 mV
+     - 134, 437, 58, 135 mV
+     - 129, 695, 102, 457 mV
+     - 154, 1005, 83, 823 mV
    * - Supply current
      - 16.9 mA
      - 16.2 mA
      - 10.8 mA
    * - Supply at half bias current
-     - 1.25 V
+     - 1.26 V
      - 1.42 V
      - 1.34 V
 

@@ -205,7 +205,7 @@ under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`
 | `make linearity` | sweeps the fitted model from -40 to 0 dBm per tone in both ranges for its IIP3 and 1 dB compression point, and rewrites `doc/model_records.rst` |
 | `make blocker` | runs the fitted model beside two blockers and two weak tones in spectrum holes, and rewrites `doc/model_records.rst` |
 | `make datasheet` | draws the datasheet curves in `doc/datasheet/` and writes the table of `doc/datasheet.rst` and of this README from `build/signoff` (or the folders in `RUNS`) and the records in `build/linearity` and `build/blocker` |
-| `make crossings` | runs the op, sparam, psrr and startup benches once at three crossings of the corner ranges, outside CI |
+| `make crossings` | runs the op, sparam and startup benches on the schematic and the psrr bench with the extracted core once at three crossings of the corner ranges, outside CI |
 | `make test` | runs the pytest cases of the measurement code, draws the core, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/senbal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
