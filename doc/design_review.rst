@@ -288,7 +288,7 @@ Planted faults
      - LVS of the core configuration.
    * - outn_coupling_cap
      - The coupling capacitor of the outn follower drawn at the size of a mixer-load capacitor (6.93 um square, 100 fF) in place of 22.21 um square (1 pF).
-     - Row gain_high of the senbal configuration (``signoff run signoff/senbal.toml --only faults``, extracted core, 9.90 dB at tt and 9.03 dB at slow_hot against at least 10 dB). The model bench carries it, as below.
+     - Row gain_high of the senbal configuration (``signoff run signoff/senbal.toml``, extracted core, 9.60 dB at tt and 8.72 dB at slow_hot against at least 10 dB). The model bench carries it, as below.
 
 The fault outn_coupling_cap lets the follower gate divide the common-source
 signal down, so the two paths no longer add equally at the output. The model
@@ -303,32 +303,32 @@ fitted parameters and the printed figures move as follows.
      - As designed
      - With the fault
    * - Fitted gain, high and low range
-     - 11.02 and 5.83 V/V
-     - 9.68 and 5.03 V/V
+     - 10.87 and 5.73 V/V
+     - 9.62 and 4.98 V/V
    * - Fitted poles, high range
-     - 3.21 and 6.69 GHz
-     - 2.87 and 7.89 GHz
+     - 2.97 and 7.07 GHz
+     - 2.70 and 8.07 GHz
    * - Fitted output resistance, high and low range
-     - 43.2 and 42.0 ohm
-     - 51.2 and 50.2 ohm
+     - 43.2 and 42.1 ohm
+     - 51.3 and 50.2 ohm
    * - Fitted v_limit, high and low range
-     - 93.3 and 144.1 mV
-     - 98.1 and 145.7 mV
+     - 93.9 and 141.8 mV
+     - 97.5 and 142.0 mV
    * - Model gain at 1 GHz, high and low range
-     - 14.47 and 9.24 dB
-     - 13.19 and 7.88 dB
+     - 14.20 and 8.99 dB
+     - 12.98 and 7.70 dB
    * - Model IIP3, high and low range
-     - -5.03 and -1.18 dBm
-     - -4.61 and -1.08 dBm
+     - -4.88 and -1.23 dBm
+     - -4.57 and -1.22 dBm
    * - Model supply gain, largest from 1 MHz to 1 GHz
-     - -25.1 dB
+     - -25.5 dB
      - -4.1 dB
    * - Model S11 at 2.4 GHz, high range
-     - -9.49 dB
-     - -9.49 dB
+     - -10.17 dB
+     - -10.16 dB
    * - Model gain error against the transistors
-     - 0.055 dB
-     - 0.024 dB
+     - 0.052 dB
+     - 0.026 dB
 
 The input match is unchanged, because the fault lies behind the core. The
 supply gain rises by 21 dB, because at tens of megahertz the small capacitor
