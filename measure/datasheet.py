@@ -667,8 +667,7 @@ def plot_im3(runs, linearity, out):
                           xytext=(-8, -22), textcoords="offset points", ha="right", fontsize=7)
         axis.grid(True, linewidth=0.3)
         axis.set_ylabel("output (dBV)")
-        mark(axis, f"{name} range, 1.00 GHz (o) and IM3 at 0.95 GHz (s), extracted core, senbal.toml run; "
-                   "model sweep from make linearity")
+        mark(axis, f"{name} range, 1.00 GHz (o), IM3 at 0.95 GHz (s), extracted, senbal.toml; model dashed")
     axes[0].legend(fontsize=7, ncol=4, loc="upper left")
     axes[-1].set_xlabel("input power per tone (dBm)")
     save(figure, out / "im3.png")
