@@ -4,7 +4,6 @@ import datetime
 import json
 import math
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import MeasureError
+from .ngspice import run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "senbal.osdi"
@@ -80,21 +80,10 @@ def write_deck(template, folder, prefix, found, range_name, fills):
 
 def run_ngspice(tag, deck):
     """Run one deck in batch in its own folder and fail on any ngspice error."""
-    folder = deck.parent
-    log = folder / f"{deck.stem}.log"
-    where = f"{folder.parent.name}/{folder.name}/{deck.name}"
+    where = f"{deck.parent.parent.name}/{deck.parent.name}/{deck.name}"
     progress(tag, f"running {where}")
     start = time.monotonic()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-
-    # Split progress lines, because an error can follow a carriage return on the same line
-    lines = log.read_text(errors="replace").replace("\r", "\n").splitlines()
-    errors = [line.strip() for line in lines if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
-        raise MeasureError(f"{deck.name} failed: {shown} (see {log})")
+    run_batch(deck)
     seconds = time.monotonic() - start
     progress(tag, f"{where} done in {seconds:.0f} s")
     return seconds

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 
 from . import fit, iip3, sparam
 from .errors import MeasureError
+from .ngspice import run_batch
 from .sweep import band_max, value_at
 from .wrdata import read_wrdata
 
@@ -51,20 +51,10 @@ def write_deck(folder, prefix, header, netlist, model):
 
 
 def run_ngspice(folder, deck):
-    """Run one deck in batch and fail on any ngspice error."""
-    log = folder / f"{deck.stem}.log"
+    """Run one deck in batch and return the figures that it prints."""
     progress(f"running {deck.name}")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    # Progress lines end in carriage returns, and an error can follow one on the same line.
-    lines = log.read_text(errors="replace").replace("\r", "\n").splitlines()
-    errors = [line.strip() for line in lines if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
-        raise MeasureError(f"{deck.name} failed: {shown} (see {log.name})")
     printed = {}
-    for line in lines:
+    for line in run_batch(folder / deck.name):
         name, equals, value = line.partition(" = ")
         if equals and name.strip().isidentifier():
             printed[name.strip()] = float(value)
