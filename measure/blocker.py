@@ -1,6 +1,5 @@
 """Weak tones in spectrum holes beside two blockers, on the fitted model"""
 
-import argparse
 import json
 import math
 import sys
@@ -11,7 +10,7 @@ import numpy as np
 
 from . import fitted
 from .errors import MeasureError
-from .iip3 import available_power_dbm
+from .iip3 import available_power_dbm, emf_amplitude
 from .spectrum import tone_bins
 from .wrdata import read_wrdata
 
@@ -32,10 +31,6 @@ WINDOW = "hann"
 # Source tones must read within this of the set EMF (linearize costs a few 1e-4 at 1 GHz).
 SOURCE_TOLERANCE = 0.02
 ABSENT_FRACTION = 0.1
-
-
-def emf_amplitude(dbm):
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
 def level_db(amplitude):
@@ -207,17 +202,8 @@ def remeasure(out, levels):
     return summary
 
 
-def parser(prog, about):
-    arguments = argparse.ArgumentParser(prog=prog, description=about)
-    arguments.add_argument("--fit", default="build/model_fit", help="output folder of the model bench's signoff sim")
-    arguments.add_argument("--corner", default=",".join(fitted.CORNERS))
-    arguments.add_argument("--out", required=True)
-    arguments.add_argument("-j", "--jobs", type=int, default=fitted.MAX_WORKERS)
-    return arguments
-
-
 def main(argv=None):
-    arguments = parser("python3 -m measure.blocker",
+    arguments = fitted.parser("python3 -m measure.blocker",
                        "Run the fitted model beside two blockers and measure the weak tones in the holes.")
     arguments.add_argument("--levels", default=",".join(str(level) for level in LEVELS_DBM),
                            help="blocker levels per tone in dBm, with commas between them")

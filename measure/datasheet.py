@@ -263,37 +263,13 @@ def read_report(run):
     return report
 
 
-def gds_without_dates(data):
-    """A GDS stream with the dates of its BGNLIB and BGNSTR records set to zero."""
-    data = bytearray(data)
-    offset = 0
-    while offset + 4 <= len(data):
-        length = int.from_bytes(data[offset:offset + 2], "big")
-        if length < 4:
-            break
-        if data[offset + 2] in (0x01, 0x05):
-            data[offset + 4:offset + length] = bytes(length - 4)
-        offset += length
-    return bytes(data)
-
-
-def differing_inputs(report, other_root=None):
-    """Input files of the run whose bytes differ in this work tree.
-
-    Magic stamps every GDS it writes with the time, so a GDS counts as equal when the run's own
-    copy, read from other_root, differs from ours in its dates alone.
-    """
+def differing_inputs(report):
+    """Input files of the run whose bytes differ in this work tree."""
     differing = []
     for name, digest in report["inputs"].items():
         path = ROOT / name
-        if path.is_file() and hashlib.sha256(path.read_bytes()).hexdigest() == digest:
-            continue
-        theirs = other_root / name if other_root else None
-        if path.suffix == ".gds" and path.is_file() and theirs and theirs.is_file() and \
-                hashlib.sha256(theirs.read_bytes()).hexdigest() == digest and \
-                gds_without_dates(theirs.read_bytes()) == gds_without_dates(path.read_bytes()):
-            continue
-        differing.append(name)
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            differing.append(name)
     return differing
 
 
@@ -450,14 +426,13 @@ def run_name(config):
     return f"signoff run signoff/{config}.toml"
 
 
-def provenance(runs, reports, entries, records):
+def provenance(reports, entries, records):
     """Each run with its signoff version, verdict and how far its inputs match this work tree."""
     rows = {entry.line.row for entry in entries}
     lines = []
     for name in CONFIGS:
         report = reports[name]
-        # The run folder is ROOT/build/signoff/NAME, so its project root is three levels up
-        differing = differing_inputs(report, runs[name].resolve().parents[2])
+        differing = differing_inputs(report)
         details = f"(signoff {report['version']}) ended in SIGNOFF {report['verdict']}."
         if differing:
             verb = "differs" if len(differing) == 1 else "differ"
@@ -751,7 +726,7 @@ def main(argv=None):
 
         # Write the table into both documents
         entries, reports = gather(runs, records)
-        sources = provenance(runs, reports, entries, records)
+        sources = provenance(reports, entries, records)
         for command, details in sources:
             progress(f"{command} {details}")
         replace_block(arguments.out / "datasheet.rst", rst_block(entries, sources), TABLE_BEGIN, TABLE_END)

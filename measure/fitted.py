@@ -1,5 +1,6 @@
 """Decks on the fitted model"""
 
+import argparse
 import datetime
 import json
 import math
@@ -11,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import MeasureError
-from .ngspice import run_batch
+from .ngspice import fill_template, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "senbal.osdi"
@@ -46,16 +47,6 @@ def corner(fit_root, name):
     return found
 
 
-def fill(template, fills):
-    """Replace every {key} of the template, failing on a key that it does not hold."""
-    text = Path(template).read_text()
-    for key, value in fills.items():
-        if "{" + key + "}" not in text:
-            raise MeasureError(f"{Path(template).name} has no {{{key}}} to fill")
-        text = text.replace("{" + key + "}", str(value))
-    return text
-
-
 def write_deck(template, folder, prefix, found, range_name, fills):
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing; run make model")
@@ -74,7 +65,7 @@ def write_deck(template, folder, prefix, found, range_name, fills):
     }
     values.update(fills)
     path = folder / f"{prefix}.sp"
-    path.write_text(fill(template, values))
+    path.write_text(fill_template(template, values))
     return path
 
 
@@ -103,6 +94,15 @@ def run_all(tag, jobs, workers=MAX_WORKERS):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
+
+
+def parser(prog, about):
+    arguments = argparse.ArgumentParser(prog=prog, description=about)
+    arguments.add_argument("--fit", default="build/model_fit", help="output folder of the model bench's signoff sim")
+    arguments.add_argument("--corner", default=",".join(CORNERS))
+    arguments.add_argument("--out", required=True)
+    arguments.add_argument("-j", "--jobs", type=int, default=MAX_WORKERS)
+    return arguments
 
 
 def clean(result):

@@ -45,6 +45,11 @@ def available_power_dbm(emf_amplitude):
     return 10 * np.log10(emf_amplitude**2 / (8 * SOURCE_OHMS) / 1e-3)
 
 
+def emf_amplitude(dbm):
+    """Peak EMF of a 50 ohm source that delivers dbm into a matched load."""
+    return float(np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10)))
+
+
 def check_same_tones(time, vemf, delayed_vemf):
     """Fail unless both records hold the same source tones, in amplitude and phase."""
     placed = tone_bins(time, vemf, [TONE_HZ, UPPER_TONE_HZ], WINDOW_SECONDS, WINDOW)

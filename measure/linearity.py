@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from . import fitted, iip3
-from .blocker import emf_amplitude, parser
 from .errors import MeasureError
 from .spectrum import tone_bins
 from .wrdata import read_wrdata
@@ -75,7 +74,7 @@ def measure_range(folder, prefix, levels=LEVELS_DBM):
     rows = []
     tones = []
     for level in levels:
-        pin, gain = single_tone(floor, read(folder / f"{prefix}_single_{level}.txt"), emf_amplitude(level))
+        pin, gain = single_tone(floor, read(folder / f"{prefix}_single_{level}.txt"), iip3.emf_amplitude(level))
         time, vod, vemf, vrail = read(folder / f"{prefix}_tones_{level}.txt")
         delayed_time, delayed_vod, delayed_vemf, delayed_rail = read(folder / f"{prefix}_tones_{level}_delayed.txt")
         if len(delayed_time) != len(time):
@@ -112,7 +111,7 @@ def run(arguments):
 
 
 def main(argv=None):
-    arguments = parser("python3 -m measure.linearity",
+    arguments = fitted.parser("python3 -m measure.linearity",
                        "Sweep the fitted model's IIP3 and 1 dB compression against input level.")
     arguments.add_argument("--levels", default=",".join(str(level) for level in LEVELS_DBM),
                            help="input levels per tone in dBm, with commas between them")

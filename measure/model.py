@@ -10,7 +10,7 @@ import numpy as np
 
 from . import fit, iip3, sparam
 from .errors import MeasureError
-from .ngspice import run_batch
+from .ngspice import fill_template, run_batch
 from .sweep import band_max, value_at
 from .wrdata import read_wrdata
 
@@ -30,21 +30,16 @@ def progress(message):
 
 def write_deck(folder, prefix, header, netlist, model):
     """Fill the bench template for the transistors (model=False) or the fitted model."""
-    text = DECK.read_text()
-    fills = {
-        "{header}": str(header),
-        "{netlist}": str(netlist),
-        "{circuits}": str(ROOT / "circuits"),
-        "{benches}": str(ROOT / "benches"),
-        "{model}": f".include {MODEL_CARD}" if model else "",
-        "{dut}": MODEL_DUT if model else TRANSISTOR_DUT,
-        "{osdi}": f"pre_osdi {OSDI}" if model else "",
-        "{prefix}": prefix,
-    }
-    for key, value in fills.items():
-        if key not in text:
-            raise MeasureError(f"{DECK.name} has no {key} to fill")
-        text = text.replace(key, value)
+    text = fill_template(DECK, {
+        "header": header,
+        "netlist": netlist,
+        "circuits": ROOT / "circuits",
+        "benches": ROOT / "benches",
+        "model": f".include {MODEL_CARD}" if model else "",
+        "dut": MODEL_DUT if model else TRANSISTOR_DUT,
+        "osdi": f"pre_osdi {OSDI}" if model else "",
+        "prefix": prefix,
+    })
     path = folder / f"{prefix}.sp"
     path.write_text(text)
     return path

@@ -1,8 +1,19 @@
 """ngspice in batch"""
 
 import subprocess
+from pathlib import Path
 
 from .errors import MeasureError
+
+
+def fill_template(template, fills):
+    """Replace every {key} of a deck template, failing on a key that it does not hold."""
+    text = Path(template).read_text()
+    for key, value in fills.items():
+        if "{" + key + "}" not in text:
+            raise MeasureError(f"{Path(template).name} has no {{{key}}} to fill")
+        text = text.replace("{" + key + "}", str(value))
+    return text
 
 
 def run_batch(deck):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import blocker
+from measure import blocker, iip3
 from measure.errors import MeasureError
 from records import edit_line, write_tran
 
@@ -12,7 +12,7 @@ A1 = 5.0
 A3 = -5.0 / (3 * 0.1**2)
 STEP = 50e-12
 STOP = 1.1e-6
-WEAK = blocker.emf_amplitude(blocker.WEAK_DBM)
+WEAK = iip3.emf_amplitude(blocker.WEAK_DBM)
 
 
 def emf(time, blocker_amplitude, weak_amplitude):
@@ -35,8 +35,8 @@ def write_record(folder, name, blocker_amplitude, weak_amplitude, comb=1e-4):
 def write_set(folder, level=-30, both_weak=WEAK):
     write_record(folder, "blocker_floor", 0, 0)
     write_record(folder, "blocker_weak", 0, WEAK)
-    write_record(folder, f"blocker_blockers_{level}", blocker.emf_amplitude(level), 0)
-    write_record(folder, f"blocker_both_{level}", blocker.emf_amplitude(level), both_weak)
+    write_record(folder, f"blocker_blockers_{level}", iip3.emf_amplitude(level), 0)
+    write_record(folder, f"blocker_both_{level}", iip3.emf_amplitude(level), both_weak)
 
 
 def test_emf_of_minus_80_dbm_is_63_uv():
@@ -45,7 +45,7 @@ def test_emf_of_minus_80_dbm_is_63_uv():
 
 def test_cubic_desensitization_and_im3_match_hand_values(tmp_path):
     write_set(tmp_path, level=-30)
-    amplitude = blocker.emf_amplitude(-30)
+    amplitude = iip3.emf_amplitude(-30)
     result = blocker.measure_range(tmp_path, "blocker", levels=(-30,))
     row, = result["levels"]
 
@@ -68,8 +68,8 @@ def test_comb_cancels_in_the_differences(tmp_path):
     quiet = tmp_path / "quiet"
     quiet.mkdir()
     for name, blocker_amplitude, weak_amplitude in (("blocker_floor", 0, 0), ("blocker_weak", 0, WEAK),
-                                                    ("blocker_blockers_-30", blocker.emf_amplitude(-30), 0),
-                                                    ("blocker_both_-30", blocker.emf_amplitude(-30), WEAK)):
+                                                    ("blocker_blockers_-30", iip3.emf_amplitude(-30), 0),
+                                                    ("blocker_both_-30", iip3.emf_amplitude(-30), WEAK)):
         write_record(quiet, name, blocker_amplitude, weak_amplitude, comb=0)
     noisy, = blocker.measure_range(tmp_path, "blocker", (-30,))["levels"]
     clean, = blocker.measure_range(quiet, "blocker", (-30,))["levels"]

@@ -179,14 +179,3 @@ def test_document_without_markers_fails(tmp_path):
 def test_command_fails_without_runs(tmp_path, capsys):
     assert datasheet.main(["--runs", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
     assert "no folder holds senbal/spec/values.csv" in capsys.readouterr().err
-
-
-def test_gds_dates_are_ignored():
-    def stream(year):
-        dates = b"".join(value.to_bytes(2, "big") for value in (year, 12, 23, 21, 0, 0) * 2)
-        header = (6).to_bytes(2, "big") + b"\x00\x02" + (600).to_bytes(2, "big")
-        begin = (4 + len(dates)).to_bytes(2, "big") + b"\x01\x02" + dates
-        return header + begin + (4).to_bytes(2, "big") + b"\x04\x00"
-
-    assert stream(2025) != stream(2026)
-    assert datasheet.gds_without_dates(stream(2025)) == datasheet.gds_without_dates(stream(2026))

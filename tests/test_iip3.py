@@ -301,3 +301,9 @@ def test_iip3_of_ngspice_cubic_deck(tmp_path):
     assert figures["sideband_high_db"] == pytest.approx(20 * np.log10(2.0), abs=0.2)
     assert figures["floor_0g95_dbv"] == pytest.approx(-120.0, abs=0.01)
     assert figures["floor_1g10_dbv"] == pytest.approx(-100.0, abs=0.01)
+
+
+def test_emf_amplitude_inverts_available_power():
+    assert iip3.emf_amplitude(-30) == pytest.approx(np.sqrt(8 * 50 * 1e-6), rel=1e-12)
+    for dbm in (-80.0, -30.0, 0.0):
+        assert iip3.available_power_dbm(iip3.emf_amplitude(dbm)) == pytest.approx(dbm, abs=1e-9)
