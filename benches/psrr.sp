@@ -12,7 +12,14 @@ xdut rfin outp outn range vdd_rail 0 senbal
 * Place the surroundings
 xsurroundings rfin outp outn range vdd_rail surroundings rail_acmag=1 range_high={range_high}
 
-.save v(vdd_rail) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out) v(xdut.x) v(xdut.xcore.xcs_g2)
+.save v(vdd_rail) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out) v(xdut.x)
+
+* Save the bias lines of senbal
+.save v(xdut.ics) v(xdut.vcas_cs)
+
+* Save the gate of M2 under its schematic and its extracted name
+* ngspice skips a saved net that the netlist lacks, and the post takes the one that was written.
+.save v(xdut.xcore.xcs.g2) v(xdut.xcore.xcs_g2)
 
 .control
 set num_threads=1
@@ -30,17 +37,19 @@ foreach high 1 0
   alterparam range_high=$high
   reset
 
-  * Sweep and write the supply transfers
+  * Sweep and write the inner nets as saved
   ac dec 40 1meg 1g
+  set filetype=ascii
+  write psrr_{$range}_nets.raw
+
+  * Write the supply transfers
   let vdd = v(vdd_rail)
   let vop = v(outp)
   let von = v(outn)
   let vcg = v(xdut.cg_out)
   let vcs = v(xdut.cs_out)
   let vx = v(xdut.x)
-  * Probe the gate of M2 by its name in the extracted core, where xcs.g2 becomes xcs_g2
-  let vg2 = v(xdut.xcore.xcs_g2)
-  wrdata psrr_{$range}.txt vdd vop von vcg vcs vx vg2
+  wrdata psrr_{$range}.txt vdd vop von vcg vcs vx
   destroy all
 end
 

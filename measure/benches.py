@@ -5,11 +5,11 @@ import sys
 
 import numpy as np
 
-from . import function, iip3, noise, psrr, sparam, stability, startup
+from . import function, iip3, noise, probe, psrr, sparam, stability, startup
 from .errors import MeasureError
 from .rawfile import read_raw
 from .spectrum import uniform_step
-from .sweep import band_max, band_min, point_at, value_at
+from .sweep import band_max, band_min, band_peak, point_at, value_at
 from .wrdata import read_wrdata
 
 BAND = (0.4e9, 2.4e9)
@@ -192,38 +192,53 @@ IIP3_FIGURES = ["iip3_high_dbm", "iip3_low_dbm", "im3_slope_high", "im3_slope_lo
                 "floor_1g10_dbv", "im3_margin_high_db", "im3_margin_low_db", "sideband_high_db", "sideband_low_db"]
 
 
+# Bias lines probed on the supply bench, each under its names on the schematic and the extracted core
+PSRR_LINES = {
+    "ics": ("xdut.ics",),
+    "gate2": probe.core_net("xcs.g2"),
+    "vcas_cs": ("xdut.vcas_cs",),
+}
+
+
+def _resistance_ratio(figures, name, fraction, node):
+    ratio = psrr.output_resistance_ratio(fraction, node)
+    if ratio is None:
+        print(f"{name} is left out: the {node} ripple fraction is {fraction:.4f}, at least 1, "
+              "so the gate feed and not the load divider sets it", file=sys.stderr)
+    else:
+        figures[name] = ratio
+
+
 def measure_psrr(folder):
     figures = {}
     ripple = {}
-    worst = {}
-    fractions = {}
-    gate = {}
     for name in RANGES:
         record = _read(folder, f"psrr_{name}.txt", "frequency")
         frequency = record.scale
-        vdd, vop, von, vcg, vcs, vx, vg2 = (record.vector(vector, "complex")
-                                            for vector in ("vdd", "vop", "von", "vcg", "vcs", "vx", "vg2"))
+        vdd, vop, von, vcg, vcs, vx = (record.vector(vector, "complex")
+                                       for vector in ("vdd", "vop", "von", "vcg", "vcs", "vx"))
+        lines = probe.read_nets(folder / f"psrr_{name}_nets.raw", frequency, PSRR_LINES)
 
         def compute():
+            supply, peak = band_peak(frequency, psrr.supply_gain_db(vdd, vop - von), *SUPPLY_BAND)
             return {
-                "supply": band_max(frequency, psrr.supply_gain_db(vdd, vop - von), *SUPPLY_BAND),
+                "supply": supply,
+                "peak_hz": float(frequency[peak]),
                 "cg": band_max(frequency, psrr.supply_gain_db(vdd, vcg), *SUPPLY_BAND),
                 "cs": band_max(frequency, psrr.supply_gain_db(vdd, vcs), *SUPPLY_BAND),
                 "x": band_max(frequency, psrr.supply_gain_db(vdd, vx), *SUPPLY_BAND),
-                "gate": band_max(frequency, psrr.supply_gain_db(vdd, vg2), *SUPPLY_BAND),
-                "fractions": [float(psrr.ripple_fraction(value_at(frequency, vdd, 1e6), value_at(frequency, node, 1e6)))
-                              for node in (vcg, vcs)],
+                "lines": {line: band_max(frequency, psrr.supply_gain_db(vdd, vector), *SUPPLY_BAND)
+                          for line, vector in lines.items()},
+                "1mhz": [float(psrr.ripple_fraction(value_at(frequency, vdd, 1e6), value_at(frequency, node, 1e6)))
+                         for node in (vcg, vcs)],
+                "peak": [float(psrr.ripple_fraction(vdd[peak], node[peak])) for node in (vcg, vcs)],
             }
 
-        result = _within(record, compute)
-        worst[name] = result["supply"]
-        ripple[name] = result
-        fractions[name] = result["fractions"]
-        gate[name] = result["gate"]
+        ripple[name] = _within(record, compute)
 
-    figures["supply_gain_max_db"] = max(worst.values())
+    figures["supply_gain_max_db"] = max(ripple[name]["supply"] for name in RANGES)
     for name in RANGES:
-        figures[f"supply_gain_{name}_max_db"] = worst[name]
+        figures[f"supply_gain_{name}_max_db"] = ripple[name]["supply"]
     for name in RANGES:
         for node in ("cg", "cs", "x"):
             figures[f"ripple_{node}_{name}_db"] = ripple[name][node]
@@ -231,17 +246,31 @@ def measure_psrr(folder):
     # Compare the drain ripple of both stages at 1 MHz
     for name in RANGES:
         label = "" if name == "high" else "_low"
-        cg, cs = fractions[name]
+        cg, cs = ripple[name]["1mhz"]
         figures[f"ripple_cg{label}_1mhz"] = cg
         figures[f"ripple_cs{label}_1mhz"] = cs
         figures[f"ripple_mismatch{label}_pct"] = psrr.mismatch_pct(cg, cs)
-        ratio = psrr.output_resistance_ratio(cs)
-        if ratio is None:
-            print(f"rout2_r2{label}_1mhz is left out: the cs_out ripple fraction is {cs:.4f}, at least 1, "
-                  "so the gate feed and not the load divider sets it", file=sys.stderr)
-        else:
-            figures[f"rout2_r2{label}_1mhz"] = ratio
-    figures["gate2_ripple_max_db"] = max(gate.values())
+        _resistance_ratio(figures, f"rout2_r2{label}_1mhz", cs, "cs_out")
+    figures["gate2_ripple_max_db"] = max(ripple[name]["lines"]["gate2"] for name in RANGES)
+
+    # Compare them again where the supply gain peaks
+    for name in RANGES:
+        label = "" if name == "high" else "_low"
+        cg, cs = ripple[name]["peak"]
+        figures[f"supply_gain_{name}_peak_mhz"] = ripple[name]["peak_hz"] / 1e6
+        figures[f"ripple_cg{label}_peak"] = cg
+        figures[f"ripple_cs{label}_peak"] = cs
+        figures[f"ripple_mismatch{label}_peak_pct"] = psrr.mismatch_pct(cg, cs)
+        _resistance_ratio(figures, f"rout1_r1{label}_1mhz", ripple[name]["1mhz"][0], "cg_out")
+        _resistance_ratio(figures, f"rout1_r1{label}_peak", cg, "cg_out")
+        _resistance_ratio(figures, f"rout2_r2{label}_peak", cs, "cs_out")
+
+    # Print the ripple of each bias line
+    for line in PSRR_LINES:
+        if line != "gate2":
+            figures[f"{line}_ripple_max_db"] = max(ripple[name]["lines"][line] for name in RANGES)
+        for name in RANGES:
+            figures[f"{line}_ripple_{name}_max_db"] = ripple[name]["lines"][line]
     return figures
 
 

@@ -31,13 +31,13 @@ def mismatch_pct(cg, cs):
     return 100 * (cs / cg - 1)
 
 
-def output_resistance_ratio(fraction):
+def output_resistance_ratio(fraction, node="cs_out"):
     """Rout/R of a cascoded stage whose drain ripple is Rout/(R + Rout) of the supply ripple.
 
     None when the fraction is 1 or more, which the load divider alone cannot give.
     """
     if fraction <= 0:
-        raise MeasureError("cs_out carries no ripple, so Rout2/R2 is undefined")
+        raise MeasureError(f"{node} carries no ripple, so its Rout/R is undefined")
     if fraction >= 1:
         return None
     return fraction / (1 - fraction)

@@ -34,6 +34,14 @@ def band_min(frequency, values, low, high):
     return float(np.min(np.asarray(values)[in_band(frequency, low, high)]))
 
 
+def band_peak(frequency, values, low, high):
+    """Largest value from low to high and the sweep index where it lies (the first, if it repeats)."""
+    mask = in_band(frequency, low, high)
+    indices = np.flatnonzero(mask)
+    index = int(indices[np.argmax(np.asarray(values)[mask])])
+    return float(np.asarray(values)[index]), index
+
+
 def value_at(frequency, values, target):
     """Value at one frequency, interpolated linearly between sweep points (real and imaginary apart)."""
     frequency = np.asarray(frequency, dtype=float)

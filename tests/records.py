@@ -157,18 +157,31 @@ def write_tran(path, time, **vectors):
 
 
 def write_raw(path, scale_name, scale, vectors, plotname="Noise Spectral Density Curves"):
-    """Write one plot in the layout of ngspice's ASCII raw file."""
+    """Write one plot in the layout of ngspice's ASCII raw file, complex when any vector is."""
     names = [scale_name] + list(vectors)
-    columns = [np.asarray(scale, dtype=float)] + [np.asarray(values, dtype=float) for values in vectors.values()]
-    lines = ["Title: test record", "Date: none", f"Plotname: {plotname}", "Flags: real",
+    complex_values = any(np.iscomplexobj(values) for values in vectors.values())
+    kind = complex if complex_values else float
+    columns = [np.asarray(scale, dtype=kind)] + [np.asarray(values, dtype=kind) for values in vectors.values()]
+
+    def text(value):
+        return f"{value.real:.15e},{value.imag:.15e}" if complex_values else f"{value:.15e}"
+
+    lines = ["Title: test record", "Date: none", f"Plotname: {plotname}",
+             f"Flags: {'complex' if complex_values else 'real'}",
              f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
     lines.append("Values:")
     for point in range(len(columns[0])):
-        lines.append(f" {point}\t{columns[0][point]:.15e}")
-        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+        lines.append(f" {point}\t{text(columns[0][point])}")
+        lines += [f"\t{text(column[point])}" for column in columns[1:]]
     Path(path).write_text("\n".join(lines) + "\n\n")
     return Path(path)
+
+
+def write_nets(path, frequency, nets):
+    """Saved nets of an .ac sweep as the benches write them, each vector named v(net)."""
+    vectors = {f"v({net})": np.asarray(values) * np.ones(len(frequency), dtype=complex) for net, values in nets.items()}
+    return write_raw(path, "frequency", frequency, vectors, plotname="AC Analysis")
 
 
 # Noise factor terms by instance path, one of each group and a neighbour that must not join it

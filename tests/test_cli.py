@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from records import (AC_FREQUENCY, STABILITY_FREQUENCY, aggressor_pair, drop_vector, edit_line, run_measure,
-                     tone_power_amplitude, write_noise_terms, write_sparam, write_sparam_node, write_tran, write_wrdata)
+                     tone_power_amplitude, write_nets, write_noise_terms, write_sparam, write_sparam_node, write_tran,
+                     write_wrdata)
 
 
 def _sparam(folder):
@@ -37,7 +38,9 @@ def _psrr(folder):
     for name in ("high", "low"):
         write_wrdata(folder / f"psrr_{name}.txt", "frequency", frequency,
                      {"vdd": ones, "vop": 0.21 * ones, "von": 0.2 * ones, "vcg": 0.1 * ones,
-                      "vcs": 0.1 * ones, "vx": 0.05 * ones, "vg2": 0.003 * ones})
+                      "vcs": 0.1 * ones, "vx": 0.05 * ones})
+        write_nets(folder / f"psrr_{name}_nets.raw", frequency,
+                   {"xdut.ics": 0.002, "xdut.vcas_cs": 0.001, "xdut.xcore.xcs_g2": 0.003})
 
 
 def _stability(folder):
@@ -68,7 +71,7 @@ BENCHES = {
     "sparam": (_sparam, "sparam_low.txt", "vcs", 23),
     "noise": (_noise, "noise.txt", "inoise_spectrum", 19),
     "iip3": (_iip3, "iip3_low_2.txt", "vemf", 10),
-    "psrr": (_psrr, "psrr_high.txt", "vdd", 18),
+    "psrr": (_psrr, "psrr_high.txt", "vdd", 40),
     "stability": (_stability, "stability_low.txt", "s32", 4),
     "startup": (_startup, "startup.txt", "vx", 1),
     "function": (_function, "function.txt", "idd", 2),
