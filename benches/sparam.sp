@@ -17,6 +17,10 @@ iinject 0 xdut.x dc 0 ac 0
 
 .save v(rfin) v(outp) v(outn) v(xdut.x) v(xdut.cg_out) v(xdut.cs_out) i(v.xsurroundings.xsource.vemf)
 
+* Save the cascode nodes d1 and d2 under their schematic and extracted names
+* ngspice skips a saved net that the netlist lacks, and the post takes the one that was written.
+.save v(xdut.xcore.xcg.d1) v(xdut.xcore.xcg_d1) v(xdut.xcore.xcs.d2) v(xdut.xcore.xcs_d2)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -64,6 +68,8 @@ alter @v.xsurroundings.xsource.vemf[acmag] = 0
 alter @r.xsurroundings.xsource.rsource[resistance] = 1m
 alter @iinject[acmag] = 1
 ac dec 50 10meg 30g
+set filetype=ascii
+write sparam_node_nets.raw
 let vx = v(xdut.x)
 let vcg = v(xdut.cg_out)
 let vcs = v(xdut.cs_out)

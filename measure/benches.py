@@ -32,6 +32,10 @@ def _within(record, compute):
         raise MeasureError(f"{record.path.name}: {error}") from None
 
 
+# Cascode nodes of both stages, each under its names on the schematic and the extracted core
+SPARAM_CASCODES = {"d1": probe.core_net("xcg.d1"), "d2": probe.core_net("xcs.d2")}
+
+
 def measure_sparam(folder):
     figures = {}
     gain_1ghz = {}
@@ -77,14 +81,20 @@ def measure_sparam(folder):
     frequency = record.scale
     vx, vcg, vcs, ibranch, vin = (record.vector(vector, "complex")
                                   for vector in ("vx", "vcg", "vcs", "ibranch", "vin"))
+    cascodes = probe.read_nets(folder / "sparam_node_nets.raw", frequency, SPARAM_CASCODES)
     _within(record, lambda: sparam.check_rfin_held(vx, vin))
     figures.update(_within(record, lambda: {
         "cx_node_ff": float(value_at(frequency, sparam.node_capacitance_ff(frequency, vx, ibranch), 2.4e9)),
         "pole_cg_ghz": sparam.pole_hz(frequency, sparam.node_transfer(vcg, vx)) / 1e9,
         "pole_cs_ghz": sparam.pole_hz(frequency, sparam.node_transfer(vcs, vx)) / 1e9,
+        "pole_d1_ghz": sparam.pole_hz(frequency, sparam.node_transfer(cascodes["d1"], vx)) / 1e9,
+        "pole_d2_ghz": sparam.pole_hz(frequency, sparam.node_transfer(cascodes["d2"], vx)) / 1e9,
     }))
 
     figures["range_step_db"] = gain_1ghz["high"] - gain_1ghz["low"]
+    figures["range_step_cg_db"] = figures["gain_cg_high_db"] - figures["gain_cg_low_db"]
+    figures["range_step_cs_db"] = figures["gain_cs_high_db"] - figures["gain_cs_low_db"]
+    figures["range_step_mismatch_db"] = figures["range_step_cg_db"] - figures["range_step_cs_db"]
     figures["phase_error_max_deg"] = max(phase.values())
     figures["phase_error_high_deg"] = phase["high"]
     figures["phase_error_low_deg"] = phase["low"]
@@ -96,7 +106,8 @@ SPARAM_FIGURES = ["s11_high_max_db", "s11_low_max_db", "gain_high_min_db", "gain
                   "s11_high_0g4_db", "s11_high_2g4_db", "s11_low_0g4_db", "s11_low_2g4_db",
                   "rin_1ghz_ohm", "c_rfin_apparent_ff", "cx_node_ff", "pole_cg_ghz", "pole_cs_ghz",
                   "gain_cg_high_db", "gain_cs_high_db", "gain_cg_low_db", "gain_cs_low_db",
-                  "balance_high_db", "balance_low_db"]
+                  "balance_high_db", "balance_low_db", "range_step_cg_db", "range_step_cs_db",
+                  "range_step_mismatch_db", "pole_d1_ghz", "pole_d2_ghz"]
 
 
 def measure_noise(folder):

@@ -95,9 +95,17 @@ def one_pole(frequency, gain, pole_hz):
     return gain / (1 + 1j * np.asarray(frequency) / pole_hz)
 
 
+CASCODE_NAMES = {"schematic": ("xdut.xcore.xcg.d1", "xdut.xcore.xcs.d2"),
+                 "extracted": ("xdut.xcore.xcg_d1", "xdut.xcore.xcs_d2")}
+
+
 def write_sparam_node(folder, capacitance=600e-15, conductance=20e-3, block=15.1e-12, poles=(3e9, 4e9),
-                      gains=(6.5, 6.0), hold_ohms=1e-3, frequency=NODE_FREQUENCY):
-    """Node x, with G and C to ground, driven by 1 A while hold_ohms hold rfin at ground."""
+                      gains=(6.5, 6.0), hold_ohms=1e-3, frequency=NODE_FREQUENCY, cascode_poles=(8e9, 12e9),
+                      cascode_gains=(1.5, 1.0), netlist="extracted"):
+    """Node x, with G and C to ground, driven by 1 A while hold_ohms hold rfin at ground.
+
+    The cascode nodes d1 and d2 go beside it into the raw file of saved nets, under their names in netlist.
+    """
     omega = 2 * np.pi * frequency
     rest = conductance + 1j * omega * capacitance
     branch = 1j * omega * block
@@ -105,6 +113,10 @@ def write_sparam_node(folder, capacitance=600e-15, conductance=20e-3, block=15.1
     vectors = {"vx": vx, "vcg": vx * one_pole(frequency, gains[0], poles[0]),
                "vcs": vx * one_pole(frequency, gains[1], poles[1]), "ibranch": vx * branch,
                "vin": hold_ohms * vx * branch}
+    d1, d2 = CASCODE_NAMES[netlist]
+    write_nets(Path(folder) / "sparam_node_nets.raw", frequency,
+               {"xdut.x": vx, d1: vx * one_pole(frequency, cascode_gains[0], cascode_poles[0]),
+                d2: vx * one_pole(frequency, cascode_gains[1], cascode_poles[1])})
     return write_wrdata(Path(folder) / "sparam_node.txt", "frequency", frequency, vectors)
 
 

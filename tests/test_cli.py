@@ -68,7 +68,7 @@ def _function(folder):
 
 # Each bench with its record writer, one of its files, one vector in it and its figure count
 BENCHES = {
-    "sparam": (_sparam, "sparam_low.txt", "vcs", 23),
+    "sparam": (_sparam, "sparam_low.txt", "vcs", 28),
     "noise": (_noise, "noise.txt", "inoise_spectrum", 19),
     "iip3": (_iip3, "iip3_low_2.txt", "vemf", 10),
     "psrr": (_psrr, "psrr_high.txt", "vdd", 40),

@@ -15,7 +15,8 @@ FIGURES = ["s11_high_max_db", "s11_low_max_db", "gain_high_min_db", "gain_low_mi
            "s11_high_0g4_db", "s11_high_2g4_db", "s11_low_0g4_db", "s11_low_2g4_db",
            "rin_1ghz_ohm", "c_rfin_apparent_ff", "cx_node_ff", "pole_cg_ghz", "pole_cs_ghz",
            "gain_cg_high_db", "gain_cs_high_db", "gain_cg_low_db", "gain_cs_low_db",
-           "balance_high_db", "balance_low_db"]
+           "balance_high_db", "balance_low_db", "range_step_cg_db", "range_step_cs_db",
+           "range_step_mismatch_db", "pole_d1_ghz", "pole_d2_ghz"]
 
 
 def _input(frequency, capacitance=580e-15, conductance=20e-3, block=15.1e-12, bottom=257e-15):
@@ -175,6 +176,8 @@ def test_sparam_of_ngspice_rc_deck(tmp_path):
     assert figures["pole_cs_ghz"] == pytest.approx(1 / (2 * np.pi * 1e3 * 40e-15) / 1e9, rel=1e-3)
     assert figures["phase_error_high_deg"] == pytest.approx(np.degrees(np.arctan(omega * 10e-12)), abs=1e-3)
     assert figures["range_step_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert figures["pole_d1_ghz"] == pytest.approx(1 / (2 * np.pi * 1e3 * 20e-15) / 1e9, rel=1e-3)
+    assert figures["pole_d2_ghz"] == pytest.approx(1 / (2 * np.pi * 1e3 * 13.33333333e-15) / 1e9, rel=1e-3)
 
 
 def test_input_resistance_of_rc_input():
@@ -262,3 +265,49 @@ def test_s11_at_each_band_edge_is_its_own(tmp_path, edge_hz):
     here = "0g4" if edge_hz == 0.4e9 else "2g4"
     assert figures[f"s11_high_{here}_db"] == pytest.approx(20 * np.log10(20 / 80), abs=1e-4)
     assert figures[f"s11_high_{other}_db"] == pytest.approx(20 * np.log10(25 / 125), abs=1e-4)
+
+
+@pytest.mark.parametrize("cg, cs", [((3.0, 1.2), (2.5, 1.5)), ((2.5, 1.5), (3.0, 1.2))])
+def test_stage_range_steps_in_both_orders(tmp_path, cg, cs):
+    write_sparam(tmp_path, "high", 0.6, 2.0, -2.0, cg[0], cs[0])
+    write_sparam(tmp_path, "low", 0.6, 1.0, -1.0, cg[1], cs[1])
+    write_sparam_node(tmp_path)
+    figures = measure_sparam(tmp_path)
+    step_cg = 20 * np.log10(cg[0] / cg[1])
+    step_cs = 20 * np.log10(cs[0] / cs[1])
+    assert figures["range_step_cg_db"] == pytest.approx(step_cg, abs=1e-6)
+    assert figures["range_step_cs_db"] == pytest.approx(step_cs, abs=1e-6)
+    assert figures["range_step_mismatch_db"] == pytest.approx(step_cg - step_cs, abs=1e-6)
+    assert abs(figures["range_step_mismatch_db"]) == pytest.approx(20 * np.log10(1.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+@pytest.mark.parametrize("d1_hz, d2_hz", [(7e9, 15e9), (15e9, 7e9)])
+def test_cascode_poles_stay_with_their_node(tmp_path, netlist, d1_hz, d2_hz):
+    write_sparam(tmp_path, "high", 0.6, 2.0, -2.0, 3.0, 2.5)
+    write_sparam(tmp_path, "low", 0.6, 1.0, -1.0, 1.5, 1.25)
+    write_sparam_node(tmp_path, cascode_poles=(d1_hz, d2_hz), netlist=netlist)
+    figures = measure_sparam(tmp_path)
+    assert figures["pole_d1_ghz"] == pytest.approx(d1_hz / 1e9, rel=2e-3)
+    assert figures["pole_d2_ghz"] == pytest.approx(d2_hz / 1e9, rel=2e-3)
+
+
+def test_cascode_node_under_neither_name_fails(tmp_path):
+    write_sparam(tmp_path, "high", 0.6, 2.0, -2.0, 3.0, 2.5)
+    write_sparam(tmp_path, "low", 0.6, 1.0, -1.0, 1.5, 1.25)
+    write_sparam_node(tmp_path)
+    path = tmp_path / "sparam_node_nets.raw"
+    path.write_text(path.read_text().replace("v(xdut.xcore.xcs_d2)", "v(xdut.xcore.xcs_d2r)"))
+    code, figures, errors = run_measure("sparam", tmp_path)
+    assert code != 0 and not figures
+    assert "sparam_node_nets.raw: none of the names xdut.xcore.xcs.d2, xdut.xcore.xcs_d2 was saved" in errors
+
+
+def test_missing_cascode_record_fails(tmp_path):
+    write_sparam(tmp_path, "high", 0.6, 2.0, -2.0, 3.0, 2.5)
+    write_sparam(tmp_path, "low", 0.6, 1.0, -1.0, 1.5, 1.25)
+    write_sparam_node(tmp_path)
+    (tmp_path / "sparam_node_nets.raw").unlink()
+    code, figures, errors = run_measure("sparam", tmp_path)
+    assert code != 0 and not figures
+    assert "sparam_node_nets.raw: file not found" in errors

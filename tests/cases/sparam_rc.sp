@@ -10,6 +10,28 @@ rx x 0 50
 cx x 0 580f
 iinject 0 x dc 0 ac 0
 
+* Cascode nodes inside a hierarchy as the schematic names them: gains 1.5 and 1, poles at 7.958 and 11.94 GHz
+.subckt cg_rc x
+ed1b d1b 0 x 0 1.5
+rd1 d1b d1 1k
+cd1 d1 0 20f
+.ends cg_rc
+.subckt cs_rc x
+ed2b d2b 0 x 0 1
+rd2 d2b d2 1k
+cd2 d2 0 13.33333333f
+.ends cs_rc
+.subckt core_rc x
+xcg x cg_rc
+xcs x cs_rc
+.ends core_rc
+.subckt dut_rc x
+xcore x core_rc
+.ends dut_rc
+xdut x dut_rc
+.save v(rfin) v(x) v(op) v(on) v(opl) v(onl) v(cg) v(cs) i(v.xsource.vemf)
+.save v(xdut.xcore.xcg.d1) v(xdut.xcore.xcg_d1) v(xdut.xcore.xcs.d2) v(xdut.xcore.xcs_d2)
+
 * High range: outp gain 2, outn gain -2 behind a 10 ps lag
 eop op 0 rfin 0 2
 elag buffer 0 rfin 0 1
@@ -50,6 +72,8 @@ alter @v.xsource.vemf[acmag] = 0
 alter @r.xsource.rsource[resistance] = 1m
 alter @iinject[acmag] = 1
 ac dec 50 10meg 30g
+set filetype=ascii
+write sparam_node_nets.raw
 let vx = v(x)
 let vcg = v(cg)
 let vcs = v(cs)
