@@ -4,11 +4,13 @@ SENBAL start-up bench
 .include ../circuits/senbal.spice
 .include env.spice
 
+.param ramp=10u
+
 * Place the device under test
 xdut rfin outp outn range vdd_rail 0 senbal
 
 * Place the surroundings
-xsurroundings rfin outp outn range vdd_rail surroundings rail_start=0 rail_ramp=10u
+xsurroundings rfin outp outn range vdd_rail surroundings rail_start=0 rail_ramp={ramp}
 
 .save v(vdd_rail) v(xdut.x)
 
@@ -17,18 +19,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Ramp the supply and write the CG source node
+* Ramp the supply over 10 us and write the CG source node
 * The record ends 6 us after VDD reaches 90 %, 1 us past the 5 us the settling row allows.
 tran 1n 15u
 linearize v(vdd_rail) v(xdut.x)
 let vdd = v(vdd_rail)
 let vx = v(xdut.x)
 wrdata startup.txt vdd vx
+destroy all
 
-* Print the supply at which the CG current first reaches half its final value
-* V(x) is I1 times Rb, so half of its final value marks half the current.
-let half = vx[length(vx) - 1]/2
-meas tran vdd_half_v find v(vdd_rail) when v(xdut.x)=half rise=1
+* Ramp it over 100 ns
+* This record ends 6 us after VDD reaches 90 % at 90 ns.
+alterparam ramp=100n
+reset
+tran 1n 6.09u
+linearize v(vdd_rail) v(xdut.x)
+let vdd = v(vdd_rail)
+let vx = v(xdut.x)
+wrdata startup_fast.txt vdd vx
 .endc
 
 .end

@@ -309,11 +309,16 @@ def measure_stability(folder):
 
 
 def measure_startup(folder):
-    record = _read(folder, "startup.txt", "time")
-    vdd = record.vector("vdd", "real")
-    vx = record.vector("vx", "real")
-    seconds = _within(record, lambda: startup.settle_time(record.scale, vdd, vx))
-    return {"settle_us": seconds * 1e6}
+    figures = {}
+    for name, label in (("startup.txt", ""), ("startup_fast.txt", "_fast")):
+        record = _read(folder, name, "time")
+        vdd = record.vector("vdd", "real")
+        vx = record.vector("vx", "real")
+        seconds, volts = _within(record, lambda: (startup.settle_time(record.scale, vdd, vx),
+                                                  startup.supply_at_half(record.scale, vdd, vx)))
+        figures[f"settle{label}_us"] = seconds * 1e6
+        figures[f"vdd_half{label}_v"] = volts
+    return figures
 
 
 def measure_function(folder):

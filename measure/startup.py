@@ -49,3 +49,23 @@ def settle_time(time, vdd, vx):
 
     # Count settling before the supply ramp as none
     return max(0.0, settled_time - supply_time)
+
+
+def supply_at_half(time, vdd, vx):
+    """Supply voltage when vx first rises through half its final value, interpolated in time.
+
+    V(x) is the common-gate current times Rb, so half of its final value marks half the current.
+    """
+    time = np.asarray(time, dtype=float)
+    vdd = np.asarray(vdd, dtype=float)
+    vx = np.asarray(vx, dtype=float)
+    if time.size < 2:
+        raise MeasureError("start-up record has fewer than two points")
+    half = vx[-1] / 2
+    if half <= 0:
+        raise MeasureError("vx ends at or below zero, so it has no half-way crossing (the bias did not start)")
+    if vx[0] >= half:
+        raise MeasureError("vx already stands at half its final value at the first point, so the ramp is missing")
+    index = int(np.argmax(vx >= half))
+    crossed = _crossing(time, vx, index, half)
+    return float(np.interp(crossed, time, vdd))

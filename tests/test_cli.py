@@ -57,6 +57,9 @@ def _startup(folder):
     time = np.linspace(0, 30e-6, 3001)
     write_tran(folder / "startup.txt", time, vdd=np.clip(time / 10e-6, 0, 1) * 1.8,
                vx=np.interp(time, [0, 10e-6, 14e-6, 30e-6], [0, 0, 0.4, 0.4]))
+    time = np.linspace(0, 6.09e-6, 610)
+    write_tran(folder / "startup_fast.txt", time, vdd=np.clip(time / 100e-9, 0, 1) * 1.8,
+               vx=np.interp(time, [0, 50e-9, 1e-6, 6.09e-6], [0, 0, 0.4, 0.4]))
 
 
 def _function(folder):
@@ -73,7 +76,7 @@ BENCHES = {
     "iip3": (_iip3, "iip3_low_2.txt", "vemf", 10),
     "psrr": (_psrr, "psrr_high.txt", "vdd", 40),
     "stability": (_stability, "stability_low.txt", "s32", 4),
-    "startup": (_startup, "startup.txt", "vx", 1),
+    "startup": (_startup, "startup.txt", "vx", 4),
     "function": (_function, "function.txt", "idd", 2),
 }
 
