@@ -8,10 +8,10 @@ SENBAL blocker bench
 
 * Drive the input with two blockers and two weak tones from 50 ohm
 .subckt four_tone_source pin params: blocker=0 weak=0
-vblocker1 emf second dc 0 sin(0 {blocker} 0.90g)
-vblocker2 second third dc 0 sin(0 {blocker} 1.00g)
-vweak1 third fourth dc 0 sin(0 {weak} 0.95g)
-vweak2 fourth 0 dc 0 sin(0 {weak} 1.10g)
+vblocker1 emf second dc 0 sin(0 {blocker} {blocker_1})
+vblocker2 second third dc 0 sin(0 {blocker} {blocker_2})
+vweak1 third fourth dc 0 sin(0 {weak} {weak_1})
+vweak2 fourth 0 dc 0 sin(0 {weak} {weak_2})
 rsource emf pin 50
 .ends four_tone_source
 

@@ -17,9 +17,17 @@ from .wrdata import read_wrdata
 DECK = fitted.ROOT / "benches" / "blocker.sp"
 TAG = "blocker"
 BLOCKER_HZ = (0.90e9, 1.00e9)
-WEAK_HZ = (0.95e9, 1.10e9)
+WEAK_HZ = (0.93e9, 1.10e9)
 TONES_HZ = BLOCKER_HZ + WEAK_HZ
 WEAK_DBM = -80.0
+
+# The first weak tone sits off the blockers' midpoint, because there 0.90 + 1.00 - 0.95 GHz lands on
+# the tone itself and the loss depends on the tones' starting phases. No product of the blockers, the
+# other weak tone and the aggressor comb up to this order may land within two bins of it.
+COMB_HZ = 100e6
+COMB_HARMONICS = 30
+PRODUCT_ORDER = 7
+GUARD_BINS = 2
 LEVELS_DBM = (-40, -35, -30, -25, -20, -15, -10)
 
 # A 1 us window gives 1 MHz bins, and every tone and the 100 MHz comb fall on one.
@@ -33,6 +41,45 @@ SOURCE_TOLERANCE = 0.02
 ABSENT_FRACTION = 0.1
 
 
+def products_on(weak_hz, others_hz, order=PRODUCT_ORDER, guard_hz=None):
+    """Mixing products that land within guard_hz of the weak tone, as (weak coefficient, rest in Hz) pairs.
+
+    A product holds the weak tone n times (n may be negative) and at most order - abs(n) other tones
+    with either sign. Those that hold the weak tone once and whose other tones sum to zero only scale
+    the weak tone's own gain, which is the loss that the record measures, so they are left out.
+    """
+    if guard_hz is None:
+        guard_hz = GUARD_BINS / WINDOW_SECONDS
+    weak = int(round(weak_hz))
+    others = sorted({int(round(frequency)) for frequency in others_hz})
+    if weak <= 0 or not others or any(frequency <= 0 for frequency in others):
+        raise MeasureError("the product check needs a positive weak tone and at least one other positive tone")
+
+    # Collect the sums of m other tones, m from 0 to order
+    reach = [{0}]
+    for _ in range(order):
+        reach.append({total + sign * frequency for total in reach[-1] for frequency in others for sign in (1, -1)})
+
+    found = set()
+    for count in range(-order, order + 1):
+        for rest in set().union(*reach[:order - abs(count) + 1]):
+            if abs(count) == 1 and rest == 0:
+                continue
+            if abs(abs(count * weak + rest) - weak) < guard_hz:
+                found.add((count, rest))
+    return sorted(found, key=lambda product: (abs(product[0]), abs(product[1])))
+
+
+def check_weak_tone():
+    """Fail when a product of the other tones lands on the first weak tone."""
+    comb = [COMB_HZ * harmonic for harmonic in range(1, COMB_HARMONICS + 1)]
+    products = products_on(WEAK_HZ[0], BLOCKER_HZ + WEAK_HZ[1:] + tuple(comb))
+    if products:
+        shown = ", ".join(f"{count} x {WEAK_HZ[0] / 1e9:g} GHz + {rest / 1e9:g} GHz" for count, rest in products[:3])
+        raise MeasureError(f"{len(products)} mixing products land on the weak tone at {WEAK_HZ[0] / 1e9:g} GHz "
+                           f"({shown})")
+
+
 def level_db(amplitude):
     """Level in dBV, or minus infinity for an empty bin."""
     amplitude = float(abs(amplitude))
@@ -41,7 +88,7 @@ def level_db(amplitude):
 
 @dataclass
 class Bins:
-    """Complex output and EMF bins at 0.90, 1.00, 0.95 and 1.10 GHz."""
+    """Complex output and EMF bins at the blockers (0.90, 1.00 GHz) and weak tones (0.93, 1.10 GHz)."""
     name: str
     vod: np.ndarray
     vemf: np.ndarray
@@ -136,11 +183,11 @@ def measure_range(folder, prefix, levels=LEVELS_DBM):
         output_dbv, input_dbm = hole_levels(floor, blockers, gain_alone)
         rows.append({
             "blocker_dbm": float(available_power_dbm(abs(blockers.vemf[1]))),
-            "desense_0g95_db": float(desense[0]),
+            "desense_0g93_db": float(desense[0]),
             "desense_1g10_db": float(desense[1]),
-            "hole_0g95_dbv": output_dbv[0],
+            "hole_0g93_dbv": output_dbv[0],
             "hole_1g10_dbv": output_dbv[1],
-            "hole_0g95_dbm": input_dbm[0],
+            "hole_0g93_dbm": input_dbm[0],
             "hole_1g10_dbm": input_dbm[1],
         })
     blocker_dbm = [row["blocker_dbm"] for row in rows]
@@ -149,12 +196,12 @@ def measure_range(folder, prefix, levels=LEVELS_DBM):
         return crossing(blocker_dbm, [row[key] for row in rows], target) if len(rows) > 1 else None
 
     return {
-        "desense_1db_0g95_dbm": limit("desense_0g95_db", 1.0),
+        "desense_1db_0g93_dbm": limit("desense_0g93_db", 1.0),
         "desense_1db_1g10_dbm": limit("desense_1g10_db", 1.0),
         "im_at_weak_1g10_dbm": limit("hole_1g10_dbm", WEAK_DBM),
-        "weak_gain_0g95_db": level_db(gain_alone[0]),
+        "weak_gain_0g93_db": level_db(gain_alone[0]),
         "weak_gain_1g10_db": level_db(gain_alone[1]),
-        "comb_0g90_dbv": comb[0], "comb_1g00_dbv": comb[1], "comb_0g95_dbv": comb[2], "comb_1g10_dbv": comb[3],
+        "comb_0g90_dbv": comb[0], "comb_1g00_dbv": comb[1], "comb_0g93_dbv": comb[2], "comb_1g10_dbv": comb[3],
         "levels": rows,
     }
 
@@ -165,6 +212,10 @@ def stop_seconds():
 
 def deck_fills(levels):
     return {
+        "blocker_1": f"{BLOCKER_HZ[0] / 1e9:.6g}g",
+        "blocker_2": f"{BLOCKER_HZ[1] / 1e9:.6g}g",
+        "weak_1": f"{WEAK_HZ[0] / 1e9:.6g}g",
+        "weak_2": f"{WEAK_HZ[1] / 1e9:.6g}g",
         "weak_emf": f"{emf_amplitude(WEAK_DBM):.9g}",
         "levels": " ".join(str(level) for level in levels),
         "step": f"{STEP_SECONDS:g}",
@@ -175,8 +226,10 @@ def deck_fills(levels):
 
 def run(arguments):
     levels = tuple(int(level) for level in arguments.levels.split(","))
+    check_weak_tone()
     summary = {"bench": "blocker", "levels_dbm": list(levels), "weak_dbm": WEAK_DBM, "window_s": WINDOW_SECONDS,
-               "step_s": STEP_SECONDS, "settle_s": SETTLE_SECONDS}
+               "step_s": STEP_SECONDS, "settle_s": SETTLE_SECONDS, "blocker_hz": list(BLOCKER_HZ),
+               "weak_hz": list(WEAK_HZ), "product_order": PRODUCT_ORDER, "comb_harmonics": COMB_HARMONICS}
     return fitted.run_corners(TAG, DECK, "blocker", arguments, deck_fills(levels),
                               lambda folder, prefix: measure_range(folder, prefix, levels), summary)
 
@@ -218,7 +271,11 @@ def main(argv=None):
             print(f"blocker: error: {error}", file=sys.stderr)
             return 1
     else:
-        summary = run(arguments)
+        try:
+            summary = run(arguments)
+        except MeasureError as error:
+            print(f"blocker: error: {error}", file=sys.stderr)
+            return 1
     failed = [entry for entry in summary["runs"] if entry["status"] != "measured"]
     for entry in failed:
         print(f"blocker: error: {entry['corner']} {entry['range']}: {entry['error']}", file=sys.stderr)

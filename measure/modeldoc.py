@@ -44,7 +44,7 @@ You run the records from the project's root:
    make blocker
 
 Both targets compile the model and, when a fitted card is missing, run the model bench at
-all four corners first (``make fit``). The records are written to ``build/linearity`` and
+all five corners first (``make fit``). The records are written to ``build/linearity`` and
 ``build/blocker``, one folder for each corner and range, and each target rewrites this
 guide from the results of both. A run that fails is listed under `Failures`_ with its
 error, and the target exits non-zero. At most three ngspice processes run at once, each
@@ -77,27 +77,36 @@ BLOCKER = """\
 Blockers and spectrum holes
 ---------------------------
 
-The blocker bench places two primary users at 0.90 and 1.00 GHz, each swept from {first}
-to {last} dBm in {spacing} dB steps, and a weak tone of {weak:g} dBm in each of the spectrum
-holes at 0.95 and 1.10 GHz. Each record settles for {settle:g} ns and is then analysed over
-{window:g} us with a Hann window, so the resolution is 1 MHz and every tone lies on a bin.
-The step is {step:g} ps.
+The blocker bench places two primary users at {blocker_1} and {blocker_2} GHz, each swept
+from {first} to {last} dBm in {spacing} dB steps, and a weak tone of {weak:g} dBm in each of
+the spectrum holes at {weak_1} and {weak_2} GHz. Each record settles for {settle:g} ns and is
+then analysed over {window:g} us with a Hann window, so the resolution is 1 MHz and every tone
+lies on a bin. The step is {step:g} ps.
+
+The first weak tone is placed at {weak_1} GHz and not at the blockers' midpoint (0.95 GHz),
+because at the midpoint the third-order product 0.90 + 1.00 - 0.95 GHz lands on the weak tone
+itself. Its phase follows the tones' starting phases, so the loss read there would depend on
+them. Before it runs, the bench checks that no mixing product of the blockers, the other weak
+tone and the first {harmonics} harmonics of the 100 MHz comb, up to order {order}, lands
+within two bins of {weak_1} GHz. Products that hold the weak tone once while the other tones
+cancel are left out of the check, because they only change the weak tone's own gain, which
+is the loss being measured.
 
 Four records are compared at each corner and range. The record with no tones holds the comb
 floor. The weak tones alone, less the floor, give each weak tone's own gain. At each blocker
 level the blockers alone, and the blockers with the weak tones, are recorded, so their
 difference is exactly the weak tones' output beside the blockers. The desensitization is the
 drop of that gain against the weak tones alone (positive when the gain falls). The blockers
-alone, less the floor, give the intermodulation that falls into each hole. At 1.10 GHz this
-is the third-order product at 2 x 1.00 - 0.90 GHz, and it is also given referred to the
-input through the weak tone's gain, so you can compare it directly with the weak tone. No
-third-order product of the blockers falls on 0.95 GHz, and a level below {floor:g} dBV is
-shown as "none".
+alone, less the floor, give the intermodulation that falls into each hole. At {weak_2} GHz
+this is the third-order product at 2 x {blocker_2} - {blocker_1} GHz, and it is also given
+referred to the input through the weak tone's gain, so you can compare it directly with the
+weak tone. No product of the blockers falls on {weak_1} GHz, and a level below {floor:g} dBV
+is shown as "none".
 
 The first table gives, for each corner and range, the weak tones' own gain from the EMF to
-the differential output, the comb floor in the 1.10 GHz hole, the blocker level per tone at
-which each weak tone loses 1 dB, and the blocker level at which the intermodulation at
-1.10 GHz, referred to the input, reaches the {weak:g} dBm of the weak tone. A level shown as
+the differential output, the comb floor in the {weak_2} GHz hole, the blocker level per tone
+at which each weak tone loses 1 dB, and the blocker level at which the intermodulation at
+{weak_2} GHz, referred to the input, reaches the {weak:g} dBm of the weak tone. A level shown as
 "none" is not reached within the sweep. The tables that follow give every blocker level.
 
 .. table:: Model figures from {source}: weak tones, comb floor and blocker limits
@@ -119,8 +128,8 @@ What was not run
 ----------------
 
 These records run the fitted model alone. The transistors were not run at these levels,
-no mismatch samples were drawn, and only the four corners of the fit (tt, slow_hot,
-slow_cold and fast_cold) were covered.
+no mismatch samples were drawn, and only the five corners of the fit (tt, slow_hot,
+slow_cold, fast_cold and fast_hot) were covered.
 """
 
 
@@ -182,7 +191,17 @@ def linearity_section(result):
                             step=result["step_s"] * 1e12)
 
 
+def gigahertz(value):
+    return f"{value / 1e9:.2f}"
+
+
 def blocker_section(result):
+    missing = [key for key in ("blocker_hz", "weak_hz", "product_order", "comb_harmonics") if key not in result]
+    if missing:
+        raise MeasureError(f"the blocker results lack {', '.join(missing)}, because they come from a run before "
+                           "the weak tone moved off the blockers' midpoint; run make blocker again")
+    blocker_1, blocker_2 = (gigahertz(value) for value in result["blocker_hz"])
+    weak_1, weak_2 = (gigahertz(value) for value in result["weak_hz"])
     summary_rows = []
     level_tables = []
     source = f"``{TARGETS['blocker']}`` (``{result['command']}``), run on {result['date']}"
@@ -190,25 +209,28 @@ def blocker_section(result):
         if entry["status"] != "measured":
             summary_rows.append([entry["corner"], entry["range"]] + ["failed"] * 6 + [seconds(entry)])
             continue
-        summary_rows.append([entry["corner"], entry["range"], number(entry["weak_gain_0g95_db"]),
+        summary_rows.append([entry["corner"], entry["range"], number(entry["weak_gain_0g93_db"]),
                              number(entry["weak_gain_1g10_db"]), number(entry["comb_1g10_dbv"], 1),
-                             number(entry["desense_1db_0g95_dbm"], 1), number(entry["desense_1db_1g10_dbm"], 1),
+                             number(entry["desense_1db_0g93_dbm"], 1), number(entry["desense_1db_1g10_dbm"], 1),
                              number(entry["im_at_weak_1g10_dbm"], 1), seconds(entry)])
         rows = []
         for level in entry["levels"]:
-            low_dbv, _ = hole(level["hole_0g95_dbv"], level["hole_0g95_dbm"])
+            low_dbv, _ = hole(level["hole_0g93_dbv"], level["hole_0g93_dbm"])
             high_dbv, high_dbm = hole(level["hole_1g10_dbv"], level["hole_1g10_dbm"])
-            rows.append([number(level["blocker_dbm"], 1), number(level["desense_0g95_db"], 3),
+            rows.append([number(level["blocker_dbm"], 1), number(level["desense_0g93_db"], 3),
                          number(level["desense_1g10_db"], 3), low_dbv, high_dbv, high_dbm])
-        table = grid(["Blocker (dBm)", "Desense 0.95 GHz (dB)", "Desense 1.10 GHz (dB)", "Hole 0.95 GHz (dBV)",
-                      "Hole 1.10 GHz (dBV)", "Hole 1.10 GHz at input (dBm)"], rows)
+        table = grid(["Blocker (dBm)", f"Desense {weak_1} GHz (dB)", f"Desense {weak_2} GHz (dB)",
+                      f"Hole {weak_1} GHz (dBV)", f"Hole {weak_2} GHz (dBV)", f"Hole {weak_2} GHz at input (dBm)"],
+                     rows)
         level_tables.append(f".. table:: Model figures from {source}, at {entry['corner']}, {entry['range']} range"
                             f"\n\n{table}\n")
-    summary = grid(["Corner", "Range", "Weak gain 0.95 GHz (dB)", "Weak gain 1.10 GHz (dB)", "Comb 1.10 GHz (dBV)",
-                    "1 dB desense 0.95 GHz (dBm)", "1 dB desense 1.10 GHz (dBm)", "IM at weak level (dBm)",
-                    "Run time (s)"], summary_rows)
+    summary = grid(["Corner", "Range", f"Weak gain {weak_1} GHz (dB)", f"Weak gain {weak_2} GHz (dB)",
+                    f"Comb {weak_2} GHz (dBV)", f"1 dB desense {weak_1} GHz (dBm)",
+                    f"1 dB desense {weak_2} GHz (dBm)", "IM at weak level (dBm)", "Run time (s)"], summary_rows)
     levels = result["levels_dbm"]
     return BLOCKER.format(first=min(levels), last=max(levels), spacing=spacing(levels), weak=result["weak_dbm"],
+                          blocker_1=blocker_1, blocker_2=blocker_2, weak_1=weak_1, weak_2=weak_2,
+                          order=result["product_order"], harmonics=result["comb_harmonics"],
                           settle=result["settle_s"] * 1e9, window=result["window_s"] * 1e6,
                           step=result["step_s"] * 1e12, floor=NUMERIC_FLOOR_DBV, source=source,
                           summary=summary, levels="\n".join(level_tables))
