@@ -18,7 +18,7 @@ function:
 # Run the design-review records: the operating-point table at every corner,
 # and the whole circuit with the range pin left open
 review:
-	$(SIGNOFF) sim signoff/dc.toml op --corner tt,slow_hot,slow_cold,fast_cold --out build/review/op
+	$(SIGNOFF) sim signoff/dc.toml op --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/review/op
 	$(SIGNOFF) sim signoff/senbal.toml function --corner tt,slow_cold --at range_open=1 --out build/review/range_open
 
 # Draw the core in Magic and write build/layout/senbal_core.gds
@@ -43,7 +43,7 @@ build/model/senbal.osdi: model/senbal.va
 
 # Fit the model at every corner for the model records
 FIT := build/model_fit
-FIT_CORNERS := tt slow_hot slow_cold fast_cold
+FIT_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
 FIT_CARDS := $(foreach corner,$(FIT_CORNERS),$(FIT)/spec/model/$(corner)/model.spice)
 comma := ,
 empty :=

@@ -16,7 +16,7 @@ from .ngspice import fill_template, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "senbal.osdi"
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 RANGES = {"high": 1, "low": 0}
 MAX_WORKERS = 3
 
