@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUNS ?= build/signoff
 
-.PHONY: function review layout plot model fit blocker linearity datasheet crossings test pytest signoff lock clean
+.PHONY: function review layout plot model fit blocker linearity datasheet crossings followers-units test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -98,3 +98,7 @@ clean:
 crossings:
 	$(SIGNOFF) sim signoff/crossings/crossings.toml op sparam startup --schematic --samples 0 -j 4 --out build/crossings
 	$(SIGNOFF) sim signoff/crossings/crossings.toml psrr --samples 0 -j 3 --out build/crossings_psrr
+
+# Compare the follower and sink currents with the followers written unit by unit
+followers-units:
+	$(SIGNOFF) sim signoff/records/followers_units.toml followers_units --corner tt,slow_cold --samples 0 -j 2 --out build/followers_units
