@@ -168,7 +168,7 @@ XRSN_29 sink_n_29 vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 Xcore rfin x cg_out cs_out icg ics vcas_cg vcas_cs range vdd vss senbal_core
 Xbias icg ics vcas_cg vcas_cs vfg vsf vdd vss bias
 Xfollowers cg_out cs_out outp outn vfg vsf vdd vss followers_units
-Xwires outp outn vss wire_loads_top
+Xwires outp outn vdd vss wire_loads_top
 .ends senbal_units
 
 xdut rfin outp outn range vdd_rail 0 senbal

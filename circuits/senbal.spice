@@ -4,5 +4,5 @@
 Xcore rfin x cg_out cs_out icg ics vcas_cg vcas_cs range vdd vss senbal_core
 Xbias icg ics vcas_cg vcas_cs vfg vsf vdd vss bias
 Xfollowers cg_out cs_out outp outn vfg vsf vdd vss followers
-Xwires outp outn vss wire_loads_top
+Xwires outp outn vdd vss wire_loads_top
 .ends senbal
