@@ -24,7 +24,7 @@ from .wrdata import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("senbal", "core", "dc")
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 RANGES = ("high", "low")
 BAND = (0.4e9, 2.4e9)
 SUPPLY_BAND = (1e6, 1e9)
@@ -48,6 +48,7 @@ CORNER_STYLE = {
     "slow_hot": {"color": "tab:red", "linewidth": 0.9, "alpha": 0.6},
     "slow_cold": {"color": "tab:blue", "linewidth": 0.9, "alpha": 0.6},
     "fast_cold": {"color": "tab:green", "linewidth": 0.9, "alpha": 0.6},
+    "fast_hot": {"color": "tab:purple", "linewidth": 0.9, "alpha": 0.6},
 }
 MODEL_STYLE = {"color": "tab:orange", "linewidth": 1.2, "linestyle": "--"}
 

@@ -111,7 +111,7 @@ def test_table_takes_every_line(tmp_path):
     assert len(entries) == len(datasheet.LINES)
     by_row = {entry.line.row: entry for entry in entries if entry.line.row}
     assert (by_row["nf_high"].minimum, by_row["nf_high"].typical, by_row["nf_high"].maximum) == \
-        ("1.50", "1.50", "4.50")
+        ("1.50", "1.50", "5.50")
     assert by_row["nf_1ghz"].status == "missed (stretch)"
     assert by_row["nf_1ghz"].minimum == ""
     assert by_row["psrr_mismatch"].typical == "2.5"
@@ -119,7 +119,7 @@ def test_table_takes_every_line(tmp_path):
     assert by_row["model_gain"].source == "model against extracted"
     compression = [entry for entry in entries if entry.line.figure == "p1db_dbm"]
     spreads = [(entry.minimum, entry.typical, entry.maximum) for entry in compression]
-    assert spreads == [("-10.00", "-10.00", "-7.00")] * 2
+    assert spreads == [("-10.00", "-10.00", "-6.00")] * 2
     assert datasheet.cells(compression[0])[-2:] == ("model", "make linearity")
 
 
