@@ -12,7 +12,7 @@ xdut rfin outp outn range vdd_rail 0 senbal
 * Place the surroundings
 xsurroundings rfin outp outn range vdd_rail surroundings rail_acmag=1 range_high={range_high}
 
-.save v(vdd_rail) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out) v(xdut.x) v(xdut.xcore.xcs_g2)
+.save v(vdd_rail) v(outp) v(outn) v(xdut.cg_out) v(xdut.cs_out) v(xdut.x) v(xdut.xcore.xcs.g2)
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ foreach high 1 0
   let vcs = v(xdut.cs_out)
   let vx = v(xdut.x)
   * Probe the gate of M2 by its name in the extracted core, where xcs.g2 becomes xcs_g2
-  let vg2 = v(xdut.xcore.xcs_g2)
+  let vg2 = v(xdut.xcore.xcs.g2)
   wrdata psrr_{$range}.txt vdd vop von vcg vcs vx vg2
   destroy all
 end

@@ -1,6 +1,7 @@
 * Common-gate input stage
 
 .subckt cg_stage rfin x cg_out icg vcas vdd vss
+.param lrb=10.63 wm1=110
 
 * input DC block, bottom plates on rfin
 * 15.1 pF holds S11 near -10 dB at 0.4 GHz; more costs bottom-plate capacitance at 2.4 GHz
@@ -16,12 +17,12 @@ XCin9 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
 * source bias, 270 ohm as two 540 ohm units
 * V(x) = I1 Rb near 0.3 V keeps vcas below 1.45 V at 1.71 V and -40 C
-XRb1 x vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
-XRb2 x vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+XRb1 x vss vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
+XRb2 x vss vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
 
 * input device, 1.1 mA at 11 uA/um
 * gm + gmb near 16 mS with 1/Rb gives the 50 ohm match
-XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=123 ps=103
+XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w={wm1} l=0.15 nf=10 ad={wm1*0.174} as={wm1*0.145} pd={wm1*1.23} ps={wm1*1.03}
 
 * cascode, 19 uA/um
 * 60 um lifts d1, so M1 stays out of triode at the slow corners with tt cascode levels.
@@ -32,13 +33,13 @@ XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=13.1 
 * cascoded so the replica sees the same Vds as M1; icg = I1/10
 * 10 Rb is five units of Rb in series, so the ratio holds over the corners and the resistor
 * mismatch stays under a third of that of the 10 um finger
-XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w={wm1/10} l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRr1 xr xr1 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
-XRr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
-XRr3 xr2 xr3 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
-XRr4 xr3 xr4 vss sky130_fd_pr__res_high_po w=5.73 l=8.236
-XRr5 xr4 vss vss sky130_fd_pr__res_high_po w=5.73 l=8.236
+XRr1 xr xr1 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
+XRr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
+XRr3 xr2 xr3 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
+XRr4 xr3 xr4 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
+XRr5 xr4 vss vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
 
 * replica node bypass, 5 pF
 * the pfet sources of icg carry supply ripple that rises with frequency

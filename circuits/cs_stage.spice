@@ -1,6 +1,7 @@
 * Common-source noise-cancelling stage
 
-.subckt cs_stage x cs_out ics vcas vdd vss
+.subckt cs_stage x cs_out ics vbleed vbleed_cas vcas vdd vss
+.param ldeg=11.3 wb=16 lb=0.15 nfb=2 wbc=24 lbc=0.15
 
 * coupling from x, 3.4 pF, bottom plates on the gate side
 * two units hold 0.93 of the x swing at the gate and keep C at node x down
@@ -38,5 +39,27 @@ XRg ics g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.086
 XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+
+* bleed into d2, twelve slices of the replica bleed
+XRdb_1 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_2 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_3 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_4 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_5 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_6 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_7 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_8 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_9 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_10 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_11 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XRdb_12 vdd sb vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XMB sbc vbleed sb vdd sky130_fd_pr__pfet_01v8 w={12*wb} l={lb} nf={12*nfb} ad={12*wb*0.145} as={12*wb*0.145} pd={24*wb} ps={24*wb}
+XMBC d2 vbleed_cas sbc vdd sky130_fd_pr__pfet_01v8 w={12*wbc} l={lbc} nf={12*nfb} ad={12*wbc*0.145} as={12*wbc*0.145} pd={24*wbc} ps={24*wbc}
+
+* replica bleed
+XRdbr vdd sbr vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
+XMBR sbrc vbleed sbr vdd sky130_fd_pr__pfet_01v8 w={wb} l={lb} nf={nfb} ad={wb*0.145} as={wb*0.145} pd={2*wb} ps={2*wb}
+XMBRC d2r vbleed_cas sbrc vdd sky130_fd_pr__pfet_01v8 w={wbc} l={lbc} nf={nfb} ad={wbc*0.145} as={wbc*0.145} pd={2*wbc} ps={2*wbc}
 
 .ends cs_stage

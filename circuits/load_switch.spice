@@ -1,49 +1,63 @@
 * Load-switching network
 
 .subckt load_switch cg_out cs_out range vdd vss
+.param l1a=11.24 l1b=9.03 ws1=80 nfs1=8
 
-* common-gate load, three 1300 ohm units (433 ohm)
-* every load is built of the same unit so R1/R2 holds over process and layout
-XR1_1 vdd cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR1_2 vdd cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR1_3 vdd cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
+* common-gate load, two series parts with a tap
+XR1A_1 vdd t1 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR1A_2 vdd t1 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR1A_3 vdd t1 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR1A_4 vdd t1 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR1A_5 vdd t1 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR1A_6 vdd t1 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR1B_1 t1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR1B_2 t1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR1B_3 t1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR1B_4 t1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR1B_5 t1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR1B_6 t1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
 
-* common-source load, ten units (130 ohm)
-XR2_1 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_2 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_3 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_4 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_5 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_6 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_7 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_8 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_9 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2_10 vdd cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
+* common-source load
+XR2A_1 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_2 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_3 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_4 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_5 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_6 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_7 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_8 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_9 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_10 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_11 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_12 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_13 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_14 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_15 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_16 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_17 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2A_18 vdd t2 vss sky130_fd_pr__res_high_po w=2.85 l={l1a}
+XR2B_1 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_2 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_3 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_4 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_5 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_6 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_7 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_8 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_9 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_10 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_11 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_12 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_13 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_14 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_15 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_16 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_17 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
+XR2B_18 t2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l={l1b}
 
-* low-range branches, each unit count short of its load by the switch Ron
-* A switch at about 25 % of the branch costs a third of the width of one at 9 %,
-* so the off branch loads cg_out and cs_out with a third of the junction.
-XR1L_1 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR1L_2 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR1L_3 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR1L_4 s1 cg_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_1 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_2 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_3 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_4 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_5 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_6 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_7 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_8 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_9 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_10 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_11 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_12 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-XR2L_13 s2 cs_out vss sky130_fd_pr__res_high_po w=2.85 l=10.14
-
-* range switches at vdd, widths in the ratio of their Ron shares
-XMS1 s1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.6 as=5.8 pd=37 ps=47 ; 108 ohm, R1L + Ron = R1
-XMS2 s2 gate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=19.7 pd=126 ps=139 ; 29 ohm, R2L + Ron = R2
+* range switches at vdd
+XMS1 t1 gate vdd vdd sky130_fd_pr__pfet_01v8 w={ws1} l=0.15 nf={nfs1} ad={ws1*0.145} as={ws1*0.145} pd={2*ws1} ps={2*ws1}
+XMS2 t2 gate vdd vdd sky130_fd_pr__pfet_01v8 w={3*ws1} l=0.15 nf={3*nfs1} ad={3*ws1*0.145} as={3*ws1*0.145} pd={6*ws1} ps={6*ws1}
 
 * pin filter, capacitor returned to vdd
 XRf range gate vss sky130_fd_pr__res_high_po w=0.69 l=41.286

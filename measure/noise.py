@@ -21,8 +21,9 @@ GROUPS = (
     ("m1", r"xdut\.xcore\.xcg\.xm1\."),
     ("m2", r"xdut\.xcore\.xcs\.xm2\."),
     ("rb", r"xdut\.xcore\.xcg\.xrb[^.]*\."),
-    ("r1", r"xdut\.xcore\.xload\.xr1_[^.]*\."),
-    ("r2", r"xdut\.xcore\.xload\.xr2_[^.]*\."),
+    ("r1", r"xdut\.xcore\.xload\.xr1[ab]?_[^.]*\."),
+    ("r2", r"xdut\.xcore\.xload\.xr2[ab]?_[^.]*\."),
+    ("bleed", r"xdut\.xcore\.xcs\.x(mb|mbc|rdb_[^.]*)\."),
     ("followers", r"xdut\.xfollowers\."),
     ("rest", r"xdut\."),
     ("surroundings", r"xsurroundings\."),
@@ -113,7 +114,7 @@ def factor_terms(vectors, extracted=()):
         if group is None:
             raise MeasureError(f"noise source '{path}' lies outside xdut and xsurroundings")
         terms[group] = terms[group] + density**2 / source
-    empty = [name for name, _ in GROUPS[:6]
+    empty = [name for name, _ in GROUPS[:5]
              if not any(re.match(pattern, path) for group, pattern in groups if group == name for path in devices)]
     if empty:
         raise MeasureError(f"no device matched the group(s) {', '.join(empty)}; the device names differ from "
