@@ -62,20 +62,21 @@ XRref source2 vss vss sky130_fd_pr__res_high_po w=5.73 l=27.58 ; 1.63 kohm, 164 
 
 * Cascode the reference pair
 XMN3 gate_n cas_n drain1 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; gm/gds 150 at tt
-XMN4 gate_p cas_n drain2 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMN4 gate_loop cas_n drain2 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Close the loop
 * The pfet unit is sized for matching (0.8 % a unit at tt by the kit's mismatch model) and
 * for a low Vsg (1.24 V at slow_cold), so the loop starts well below 1.61 V of a rising supply.
-* Each branch carries 100 uA, so the diode settles the 42 pF on gate_p in about 0.1 us.
-XMP1_1 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 12.5 uA a unit, gm/Id 12, Vsd 0.20 V against vdsat 0.13 V at tt
-XMP1_2 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP1_3 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP1_4 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP1_5 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP1_6 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP1_7 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP1_8 mid1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Each branch carries 100 uA, so the diode settles gate_loop, and through the bypass the 55 pF
+* on gate_p, in about 0.1 us.
+XMP1_1 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 12.5 uA a unit, gm/Id 12, Vsd 0.20 V against vdsat 0.13 V at tt
+XMP1_2 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1_3 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1_4 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1_5 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1_6 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1_7 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1_8 mid1 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMP1C_1 gate_n cas_p mid1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; gm/gds 120
 XMP1C_2 gate_n cas_p mid1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP1C_3 gate_n cas_p mid1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -84,29 +85,37 @@ XMP1C_5 gate_n cas_p mid1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=
 XMP1C_6 gate_n cas_p mid1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP1C_7 gate_n cas_p mid1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP1C_8 gate_n cas_p mid1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2_1 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2_2 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2_3 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2_4 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2_5 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2_6 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2_7 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2_8 mid2 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2C_1 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2C_2 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2C_3 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2C_4 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2C_5 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2C_6 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2C_7 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2C_8 gate_p cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2_1 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2_2 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2_3 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2_4 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2_5 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2_6 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2_7 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2_8 mid2 gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2C_1 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2C_2 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2C_3 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2C_4 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2C_5 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2C_6 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2C_7 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2C_8 gate_loop cas_p mid2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Bias the nfet cascodes
 * drain1 and drain2 sit near 0.31 V, 130 mV above vdsat of MN1 at tt
-XMPnb_1 mid_nb gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Four units charge the 5 pF of cascode gates on cas_n within the start-up, so MN3 conducts
+* before gate_n runs up to vdd.
+XMPnb_1 mid_nb gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPnb_2 mid_nb gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPnb_3 mid_nb gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPnb_4 mid_nb gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPnbC_1 cas_n cas_p mid_nb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNB cas_n cas_n cas_n_source vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; density of MN3 and MN4
-XRnb cas_n_source vss vss sky130_fd_pr__res_high_po w=0.69 l=52 ; 25 kohm
+XMPnbC_2 cas_n cas_p mid_nb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPnbC_3 cas_n cas_p mid_nb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPnbC_4 cas_n cas_p mid_nb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNB cas_n cas_n cas_n_source vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; density of MN3 and MN4
+XRnb cas_n_source vss vss sky130_fd_pr__res_high_po w=2.85 l=52.6 ; 6.25 kohm
 
 * Bias the pfet cascodes
 * MPB runs at the density of the cascodes, so Rpt alone sets the Vsd of every pfet unit.
@@ -115,21 +124,84 @@ XRpt cas_p_top cas_p vss sky130_fd_pr__res_high_po w=0.69 l=48 ; 23 kohm
 XMNpb cas_p cas_n cas_p_sink vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNpbm cas_p_sink gate_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; a quarter of an MN1 unit
 
+* Drive cas_p faster during start-up
+* An eightfold copy of the branch above drives cas_p through MNfs while the bypass is
+* asserted, so cas_p and its 12 pF recover from the kick in about 50 ns, and MS7f pulls it
+* down hard during the kick. Once released, the copy draws nothing.
+XMPBf fast_top fast_top vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XRptf fast_top fast_out vss sky130_fd_pr__res_high_po w=2.85 l=21.5 ; 2.57 kohm
+XMNfc fast_out cas_n fast_cascode vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMNfe fast_cascode bypass fast_sink vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XMNfm fast_sink gate_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; two MN1 units
+XMS7f fast_out start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNfs fast_out bypass cas_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cas_p sits at 0.33 to 0.47 V
+
 * Bypass the bias lines
-XCgp gate_p vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, holds the pfet sources to vdd near 10 MHz
+XCgp gate_loop vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, holds the loop units to vdd near 10 MHz
 XCcp cas_p vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCcn cas_n vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Start the loop
-* While gate_n or cas_n is low, start stays high, MS3 pulls gate_p down and MS7 pulls cas_p down.
+* While gate_n or cas_n is low, start stays high, MS3 pulls gate_loop down and MS7 pulls cas_p down.
 * The sense needs both, because gate_n can float high while the cascodes are still off.
 * No device of the start-up drives cas_n, because such a follower left gmin stepping
 * without a path to the operating point.
 XMS1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up, 2.8 uA at tt
 XMS2 start gate_n sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2C sense cas_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 gate_p start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off in operation, start near 30 mV
+XMS3 gate_loop start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off in operation, start near 30 mV
 XMS7 cas_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so cas_p recovers quickly
+
+* Filter the gate of the line sources
+* Every source of a line mirrors gate_loop through Rgp, and the gates of those sources
+* (about 35 pF, nearly all of it to vdd) hold gate_p to vdd above a few kHz. Their currents
+* then carry the ripple of the loop no longer, which stops the ripple of icg and ics at its
+* source.
+XRgp gate_loop gate_p vdd sky130_fd_pr__res_high_po w=0.35 l=49.5 ; 50 kohm
+XMYgp gate_loop bypass gate_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 ; gate_p sits 1.0 to 1.24 V under vdd
+XMYgpp gate_loop bypass_n gate_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; passes the kick, while gate_p is still high
+XMCgp vdd gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=10 nf=12 ad=34.8 as=37.7 pd=256 ps=280 ; 20 pF to vdd
+
+* Hold the cascode gate to vdd
+* The overlap of the cascodes couples their drains, all of them lines referred to vss, onto
+* cas_p, and cas_p passes it to gate_p through the units.
+XMCcp vdd cas_p vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=10 nf=6 ad=17.4 as=20.3 pd=128 ps=150 ; 10 pF, gate oxide four times as dense as a MIM
+
+* Sense the supply
+* The beta multiplier holds gate_n within 10 mV of 0.78 V at every corner, so half of vdd
+* crosses it near 1.56 V.
+XRv1 vdd supply_half vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm
+XRv2 supply_half vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* Compare half the supply with gate_n
+XMNct tail gate_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; a quarter of an MN1 unit
+XMNca ready_n supply_half tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNcb compare_mirror gate_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPca compare_mirror compare_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPcb ready_n compare_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Time the release
+* Rt charges Ct once the start-up is idle and half the supply is above gate_n. A resistor
+* and not a copy of the loop current sets the delay, because the loop runs at several times
+* its current just after the kick.
+XRt vdd timer vss sky130_fd_pr__res_high_po w=0.35 l=290 ; 290 kohm
+XCt timer vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF, about 0.35 us to the inverter threshold
+XMNrr timer ready_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNrs timer start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Drive the bypass
+XMPi1 bypass timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNi1 bypass timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPi2 bypass_n bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNi2 bypass_n bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Bypass the line filters
+* Each switch is chosen by the level of its line: pfets for the cascode levels near
+* 1.1 to 1.6 V, nfets for the bleed levels near 0.1 to 0.7 V.
+XMYcg level_cg bypass_n vcas_cg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMYcs level_cs bypass_n vcas_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMYbl level_bl bypass vbleed vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYbc level_bc bypass vbleed_cas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Clamp the replica nodes during start-up
 * Until vcas_cg and vcas_cs are up, the replica cascodes are off and icg and ics would rise
@@ -219,16 +291,15 @@ XMPcsC_25 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as
 * and vcas_cg settles within the power-up of the function bench.
 * The source has no cascode, because level_cg sits within 0.25 V of a 1.71 V supply at
 * 85 C, where a cascoded pair went into triode and passed -15 dB of the ripple.
-XMPvcg_1 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPvcg_2 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPvcg_3 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPvcg_4 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPvcg_1 level_cg gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPvcg_2 level_cg gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPvcg_3 level_cg gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPvcg_4 level_cg gate_loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNcg1 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNcg2 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcg source_cg vss vss sky130_fd_pr__res_high_po w=1.41 l=55 ; 9.35 kohm, 50 mV per kohm
 XClcg level_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.3 ; 3.5 kohm
-XCfcg vcas_cg vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm
 
 * Set and filter vcas_cs
 * Set so M2 keeps about 0.11 V above vdsat at every corner; M2C takes what cs_out leaves.
@@ -244,8 +315,7 @@ XMNcs1 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 a
 XMNcs2 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcs source_cs vss vss sky130_fd_pr__res_high_po w=1.41 l=22.207 ; 5.4 kohm, 50 mV per kohm
 XClcs level_cs vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRfcs level_cs vcas_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.3 ; 3.5 kohm
-XCfcs vcas_cs vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XRfcs level_cs vcas_cs vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm
 
 * Set vfg
 * MNfg runs at the density of one follower unit, so the follower outputs sit near
@@ -296,7 +366,7 @@ XMNblC level_bl cas_n mid_bl vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=1 ad=34.8 
 XRbl1 vdd sbl1 vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
 XRbl2 sbl1 sbl vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
 XMPbl level_bl level_bl sbl vdd sky130_fd_pr__pfet_01v8 w={wb/2} l={lb} nf={nfb/2} ad={wb*0.145/2} as={wb*0.145/2} pd={wb} ps={wb}
-XRfbl level_bl vbleed vss sky130_fd_pr__res_high_po w=0.69 l=20.086
+XRfbl level_bl vbleed vdd sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm
 XCfbl vbleed vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Set vbleed_cas
@@ -306,7 +376,7 @@ XMNbc_3 mid_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.
 XMNbcC level_bc cas_n mid_bc vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XRbc vdd sbc_top vss sky130_fd_pr__res_high_po w=0.69 l={lrcas}
 XMPbc level_bc level_bc sbc_top vdd sky130_fd_pr__pfet_01v8 w={wbc/2} l={lbc} nf={nfb/2} ad={wbc*0.145/2} as={wbc*0.145/2} pd={wbc} ps={wbc}
-XRfbc level_bc vbleed_cas vss sky130_fd_pr__res_high_po w=0.69 l=20.086
+XRfbc level_bc vbleed_cas vdd sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm
 XCfbc vbleed_cas vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .ends bias
