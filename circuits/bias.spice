@@ -352,7 +352,7 @@ XMPvsfC_5 level_sf cas_p mid_vsf vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=
 XMPvsfC_6 level_sf cas_p mid_vsf vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPvsfC_7 level_sf cas_p mid_vsf vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPvsfC_8 level_sf cas_p mid_vsf vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNsf level_sf level_sf source_sf vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 100 uA, 20 uA/um, vdsat 0.17 V
+XMNsf level_sf level_sf source_sf vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 100 uA at 10 uA/um, so the sinks keep 100 mV above vdsat at slow_hot
 XRsf source_sf vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14 ; one follower degeneration unit
 XRfsf level_sf vsf vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 XCfsf vsf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -13,9 +13,10 @@ XMFP vdd gate_p outp outp sky130_fd_pr__nfet_01v8 w=78 l=0.15 nf=13 ad=12.2 as=1
 
 * Sink the outp current
 * Each of the 29 fingers and 1300 ohm units copies MNsf and its degeneration in bias
-* (W 5, L 0.3, 100 uA). The 45 ohm source resistor drops 0.13 V and cuts the sink's
-* drain noise, which took as much of the noise figure as the follower itself.
-XMSP outp vsf sink_p vss sky130_fd_pr__nfet_01v8 w=145 l=0.3 nf=29 ad=21.8 as=22.5 pd=159 ps=170
+* (W 10, L 0.3, 100 uA). The 45 ohm source resistor drops 0.13 V and cuts the sink's
+* drain noise, which took as much of the noise figure as the follower itself. The fingers
+* are 10 um, so vdsat stays 100 mV under Vds at slow_hot; 5 um fingers kept 74 mV.
+XMSP outp vsf sink_p vss sky130_fd_pr__nfet_01v8 w=290 l=0.3 nf=29 ad=43.5 as=45 pd=309 ps=331
 XRSP_1 sink_p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XRSP_2 sink_p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XRSP_3 sink_p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14
@@ -55,7 +56,7 @@ Xwiren gate_n vss wire_loads_follower_gate
 XMFN vdd gate_n outn outn sky130_fd_pr__nfet_01v8 w=78 l=0.15 nf=13 ad=12.2 as=13.2 pd=92 ps=106
 
 * Sink the outn current
-XMSN outn vsf sink_n vss sky130_fd_pr__nfet_01v8 w=145 l=0.3 nf=29 ad=21.8 as=22.5 pd=159 ps=170
+XMSN outn vsf sink_n vss sky130_fd_pr__nfet_01v8 w=290 l=0.3 nf=29 ad=43.5 as=45 pd=309 ps=331
 XRSN_1 sink_n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XRSN_2 sink_n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14
 XRSN_3 sink_n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.14
