@@ -1,7 +1,6 @@
 * Constant-gm bias
 
 .subckt bias icg ics vbleed vbleed_cas vcas_cg vcas_cs vfg vsf vdd vss
-.param ldeg=11.3 wb=16 lb=0.15 nfb=2 wbc=24 lbc=0.15 lrcas=7.65
 
 * Set the reference current
 * The offset of this pair moves every bias current together, so it is long, wide and in
@@ -154,10 +153,11 @@ XMS7 cas_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.
 
 * Filter the gate of the line sources
 * Every source of a line mirrors gate_loop through Rgp, and the gates of those sources
-* (about 35 pF, nearly all of it to vdd) hold gate_p to vdd above a few kHz. Their currents
-* then carry the ripple of the loop no longer, which stops the ripple of icg and ics at its
-* source.
-XRgp gate_loop gate_p vdd sky130_fd_pr__res_high_po w=0.35 l=49.5 ; 50 kohm
+* (about 35 pF, nearly all of it to vdd) with MCgp hold gate_p to vdd above 60 kHz. Their
+* currents then carry the ripple of the loop no longer, which stops the ripple of icg and
+* ics at its source. The source of vcas_cg stays on gate_loop, because it runs in triode
+* near vdd and its overlap would carry level_cg onto gate_p.
+XRgp gate_loop gate_p vdd sky130_fd_pr__res_high_po w=0.35 l=49.5 ; 50 kohm into 55 pF, 60 kHz
 XMYgp gate_loop bypass gate_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 ; gate_p sits 1.0 to 1.24 V under vdd
 XMYgpp gate_loop bypass_n gate_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; passes the kick, while gate_p is still high
 XMCgp vdd gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=10 nf=12 ad=34.8 as=37.7 pd=256 ps=280 ; 20 pF to vdd
@@ -299,7 +299,7 @@ XMNcg1 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 a
 XMNcg2 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcg source_cg vss vss sky130_fd_pr__res_high_po w=1.41 l=55 ; 9.35 kohm, 50 mV per kohm
 XClcg level_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm
+XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm into the 5 pF in the stage, 150 kHz
 
 * Set and filter vcas_cs
 * Set so M2 keeps about 0.11 V above vdsat at every corner; M2C takes what cs_out leaves.
@@ -315,7 +315,7 @@ XMNcs1 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 a
 XMNcs2 level_cs level_cs source_cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcs source_cs vss vss sky130_fd_pr__res_high_po w=1.41 l=22.207 ; 5.4 kohm, 50 mV per kohm
 XClcs level_cs vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRfcs level_cs vcas_cs vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm
+XRfcs level_cs vcas_cs vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm into the 5 pF in the stage and M2C's 0.4 pF, 300 kHz
 
 * Set vfg
 * MNfg runs at the density of one follower unit, so the follower outputs sit near
@@ -363,10 +363,10 @@ XMNbl_1 mid_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.
 XMNbl_2 mid_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNbl_3 mid_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNblC level_bl cas_n mid_bl vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XRbl1 vdd sbl1 vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
-XRbl2 sbl1 sbl vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
-XMPbl level_bl level_bl sbl vdd sky130_fd_pr__pfet_01v8 w={wb/2} l={lb} nf={nfb/2} ad={wb*0.145/2} as={wb*0.145/2} pd={wb} ps={wb}
-XRfbl level_bl vbleed vdd sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm
+XRbl1 vdd sbl1 vss sky130_fd_pr__res_high_po w=5.73 l=11.3
+XRbl2 sbl1 sbl vss sky130_fd_pr__res_high_po w=5.73 l=11.3
+XMPbl level_bl level_bl sbl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=16 ps=16
+XRfbl level_bl vbleed vdd sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm into Cfbl and 0.2 pF of MB and MBR, 180 kHz; body on vdd, drawn in an n-well
 XCfbl vbleed vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Set vbleed_cas
@@ -374,9 +374,9 @@ XMNbc_1 mid_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.
 XMNbc_2 mid_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNbc_3 mid_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNbcC level_bc cas_n mid_bc vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XRbc vdd sbc_top vss sky130_fd_pr__res_high_po w=0.69 l={lrcas}
-XMPbc level_bc level_bc sbc_top vdd sky130_fd_pr__pfet_01v8 w={wbc/2} l={lbc} nf={nfb/2} ad={wbc*0.145/2} as={wbc*0.145/2} pd={wbc} ps={wbc}
-XRfbc level_bc vbleed_cas vdd sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm
+XRbc vdd sbc_top vss sky130_fd_pr__res_high_po w=0.69 l=7.65
+XMPbc level_bc level_bc sbc_top vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=1.74 as=1.74 pd=24 ps=24
+XRfbc level_bc vbleed_cas vdd sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm into Cfbc and 0.3 pF of MBC and MBRC, 170 kHz; body on vdd
 XCfbc vbleed_cas vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .ends bias
