@@ -24,8 +24,9 @@ in operation was dropped as well, because its sink mirrors gate_n, which moves
 by a thirtieth of the supply near 10 MHz, and cas_p then carried -24 dB.
 
 The vcas filters have no capacitor of their own on the bias side, so the
-generators charge only the 5 pF in the stages. After these changes the lines
-are within 1 mV of their held-bypass values at release at tt and slow_hot. The
-slowest nodes are then those of the stages: at slow_cold vcas_cg is still 26 mV
-short at 0.8 us with the bypass held, and x follows it through the gate feed of
-M1.
+generators charge only the 5 pF in the stages. The bypass is now released 0.46
+to 0.79 us after the start of the 100 ns ramp, and at release every filtered line
+is within 9 mV of its value at 1.6 us, gate_p within 0.6 mV (plain ngspice
+transient of the whole circuit, schematic). The slowest nodes are then those of
+the stages. At slow_cold vcas_cg is still 26 mV short at 0.8 us with the bypass
+held, and x follows it through the gate feed of M1.
