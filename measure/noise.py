@@ -21,23 +21,31 @@ GROUPS = (
     ("m1", r"xdut\.xcore\.xcg\.xm1\."),
     ("m2", r"xdut\.xcore\.xcs\.xm2\."),
     ("rb", r"xdut\.xcore\.xcg\.xrb[^.]*\."),
-    ("r1", r"xdut\.xcore\.xload\.xr1[ab]?_[^.]*\."),
-    ("r2", r"xdut\.xcore\.xload\.xr2[ab]?_[^.]*\."),
+    ("r1", r"xdut\.xcore\.xload\.xr1[ab]_[^.]*\."),
+    ("r2", r"xdut\.xcore\.xload\.xr2[ab]_[^.]*\."),
     ("bleed", r"xdut\.xcore\.xcs\.x(mb|mbc|rdb_[^.]*)\."),
     ("followers", r"xdut\.xfollowers\."),
     ("rest", r"xdut\."),
     ("surroundings", r"xsurroundings\."),
 )
+
+# Groups that must hold at least one device
+REQUIRED = ("m1", "m2", "rb", "r1", "r2", "bleed", "followers")
+
 CLOSURE_TOLERANCE = 1e-3
 
 # Nets that pick out the main devices of an extracted core, whose instances Magic numbers
-# and whose drain and source it may swap finger by finger
+# and whose drain and source it may swap finger by finger. The replica bleed shares the gate
+# lines of the bleed, so the bleed devices are found by the nets of their channel.
 CORE_NETS = (
     ("m1", "nfet", lambda nodes: nodes[1] == "xcg_g" and "x" in (nodes[0], nodes[2])),
     ("m2", "nfet", lambda nodes: nodes[1] == "xcs_g2" and "vss" in (nodes[0], nodes[2])),
     ("rb", "res", lambda nodes: set(nodes[:2]) == {"x", "vss"}),
-    ("r1", "res", lambda nodes: set(nodes[:2]) == {"vdd", "cg_out"}),
-    ("r2", "res", lambda nodes: set(nodes[:2]) == {"vdd", "cs_out"}),
+    ("r1", "res", lambda nodes: set(nodes[:2]) in ({"vdd", "xload_t1"}, {"xload_t1", "cg_out"})),
+    ("r2", "res", lambda nodes: set(nodes[:2]) in ({"vdd", "xload_t2"}, {"xload_t2", "cs_out"})),
+    ("bleed", "pfet", lambda nodes: nodes[1] == "vbleed" and "xcs_sb" in (nodes[0], nodes[2])),
+    ("bleed", "pfet", lambda nodes: nodes[1] == "vbleed_cas" and "xcs_d2" in (nodes[0], nodes[2])),
+    ("bleed", "res", lambda nodes: set(nodes[:2]) == {"vdd", "xcs_sb"}),
 )
 
 
@@ -54,13 +62,13 @@ def core_groups(cells_text, instance="xdut.xcore"):
         model = next((field.lower() for field in fields[1:] if field.lower().startswith("sky130_fd_pr__")), "")
         nodes = [field.lower() for field in fields[1:fields.index(next(f for f in fields if f.lower() == model))]] \
             if model else []
-        kind = "nfet" if "nfet" in model else "res" if "res_" in model else ""
+        kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else "res" if "res_" in model else ""
         for name, wanted, test in CORE_NETS:
             if kind == wanted and len(nodes) >= 2 and test(nodes):
                 groups.append((name, re.escape(f"{instance}.{fields[0].lower()}.")))
                 break
     found = {name for name, _ in groups}
-    missing = [name for name, _, _ in CORE_NETS if name not in found]
+    missing = list(dict.fromkeys(name for name, _, _ in CORE_NETS if name not in found))
     if missing:
         raise MeasureError(f"the extracted core has no device on the nets of {', '.join(missing)}")
     return tuple(groups)
@@ -114,7 +122,7 @@ def factor_terms(vectors, extracted=()):
         if group is None:
             raise MeasureError(f"noise source '{path}' lies outside xdut and xsurroundings")
         terms[group] = terms[group] + density**2 / source
-    empty = [name for name, _ in GROUPS[:5]
+    empty = [name for name in REQUIRED
              if not any(re.match(pattern, path) for group, pattern in groups if group == name for path in devices)]
     if empty:
         raise MeasureError(f"no device matched the group(s) {', '.join(empty)}; the device names differ from "

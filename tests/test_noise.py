@@ -12,7 +12,7 @@ from records import (AC_FREQUENCY, NOISE_TERMS, edit_line, run_measure, run_ngsp
                      write_raw, write_wrdata)
 
 NF_FIGURES = ["nf_high_max_db", "nf_high_1ghz_db", "nf_high_2g4_db"]
-GROUPS = ["m1", "m2", "rb", "r1", "r2", "followers", "rest", "surroundings"]
+GROUPS = ["m1", "m2", "rb", "r1", "r2", "bleed", "followers", "rest", "surroundings"]
 TERM_FIGURES = [f"nf_term_{group}_{label}" for label in ("1ghz", "2g4") for group in GROUPS]
 
 SOURCE_DENSITY = np.sqrt(4 * 1.380649e-23 * 290 * 50)
@@ -68,12 +68,12 @@ def test_noise_maximum_at_either_band_edge(tmp_path, worst_hz):
 
 
 def test_terms_of_known_devices(tmp_path):
-    # M1C, M2R and the low-range R1 branch join the rest, never M1, M2 or R1
+    # M1C, M2R, the range switch and the replica bleed join the rest, never M1, M2, R1 or the bleed
     write_noise_terms(tmp_path)
     terms = factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
     assert list(terms) == GROUPS
-    expected = {"m1": 0.1, "m2": 0.75, "rb": 0.1, "r1": 0.28, "r2": 0.1, "followers": 0.3,
-                "rest": 0.04 + 0.01 + 0.02 + 0.001, "surroundings": 0.002}
+    expected = {"m1": 0.1, "m2": 0.75, "rb": 0.1, "r1": 0.28, "r2": 0.1, "bleed": 0.06, "followers": 0.3,
+                "rest": 0.04 + 0.01 + 0.02 + 0.005 + 0.001, "surroundings": 0.002}
     for group, value in expected.items():
         np.testing.assert_allclose(terms[group], value, rtol=1e-9, err_msg=group)
 
@@ -102,7 +102,7 @@ def test_terms_of_ngspice_resistor_deck(tmp_path):
     assert code == 0, errors
     output = 50 * (20 * 160 / 210)**2
     expected = {"m1": 50 / 800, "rb": 50 / 200, "r1": 2000 / output, "r2": 1160 / output,
-                "m2": 8700 / output, "followers": 3483 / output, "rest": 1161 / output,
+                "m2": 8700 / output, "bleed": 870 / output, "followers": 3483 / output, "rest": 1161 / output,
                 "surroundings": 116.1 / output}
     for label in ("1ghz", "2g4"):
         for group, value in expected.items():
@@ -175,14 +175,23 @@ def test_other_plot_fails(tmp_path):
         read_raw(tmp_path / "noise_terms.raw", plotname="Noise Spectral Density Curves")
 
 
-EXTRACTED_CORE = """.subckt senbal_core rfin x cg_out cs_out icg ics vcas_cg vcas_cs range vdd vss
+EXTRACTED_CORE = """.subckt senbal_core rfin x cg_out cs_out icg ics vbleed vbleed_cas vcas_cg vcas_cs range vdd vss
 X0 xcs_d2 xcs_g2 vss vss sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=3.1 ps=20.62 w=13.5 l=0.15
 X1 xcg_d1 xcg_g x vss sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=3.1 ps=20.62 w=10 l=0.15
 X2 x vss vss sky130_fd_pr__res_high_po_5p73 l=8.236
-X3 vdd cg_out vss sky130_fd_pr__res_high_po_2p85 l=10.14
-X4 cs_out vdd vss sky130_fd_pr__res_high_po_2p85 l=10.14
+X3 vdd xload_t1 vss sky130_fd_pr__res_high_po_2p85 l=10.14
+X4 cs_out xload_t2 vss sky130_fd_pr__res_high_po_2p85 l=10.14
 X5 xcg_d1r icg xcg_xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 X6 vss xcs_g2 xcs_d2 vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15
+X7 xload_t1 cg_out vss sky130_fd_pr__res_high_po_2p85 l=10.14
+X8 xload_t2 vdd vss sky130_fd_pr__res_high_po_2p85 l=10.14
+X9 xcs_sbc vbleed xcs_sb vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2
+X10 xcs_d2 vbleed_cas xcs_sbc xcs_sbc sky130_fd_pr__pfet_01v8 w=16 l=0.15
+X11 vdd xcs_sb vss sky130_fd_pr__res_high_po_5p73 l=17.78
+X12 xcs_sbrc vbleed xcs_sbr vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2
+X13 xcs_d2r vbleed_cas xcs_sbrc xcs_sbrc sky130_fd_pr__pfet_01v8 w=16 l=0.15
+X14 vdd xcs_sbr vss sky130_fd_pr__res_high_po_5p73 l=17.78
+X15 xload_t1 xload_gate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
 C0 x vss 25f
 .ends senbal_core
 """
@@ -191,8 +200,10 @@ C0 x vss 25f
 def test_extracted_core_grouped_by_nets():
     print("grouping an extracted core by its nets")
     groups = dict((pattern, name) for name, pattern in noise.core_groups(EXTRACTED_CORE))
-    assert groups == {r"xdut\.xcore\.x0\.": "m2", r"xdut\.xcore\.x6\.": "m2", r"xdut\.xcore\.x1\.": "m1", r"xdut\.xcore\.x2\.": "rb",
-                      r"xdut\.xcore\.x3\.": "r1", r"xdut\.xcore\.x4\.": "r2"}
+    assert groups == {r"xdut\.xcore\.x0\.": "m2", r"xdut\.xcore\.x6\.": "m2", r"xdut\.xcore\.x1\.": "m1",
+                      r"xdut\.xcore\.x2\.": "rb", r"xdut\.xcore\.x3\.": "r1", r"xdut\.xcore\.x7\.": "r1",
+                      r"xdut\.xcore\.x4\.": "r2", r"xdut\.xcore\.x8\.": "r2", r"xdut\.xcore\.x9\.": "bleed",
+                      r"xdut\.xcore\.x10\.": "bleed", r"xdut\.xcore\.x11\.": "bleed"}
 
 
 def test_extracted_core_without_m1_fails():
@@ -200,6 +211,32 @@ def test_extracted_core_without_m1_fails():
     text = EXTRACTED_CORE.replace("X1 xcg_d1 xcg_g x", "X1 xcg_d1 xcg_g xcg_y")
     with pytest.raises(MeasureError, match="m1"):
         noise.core_groups(text)
+
+
+def test_extracted_core_without_bleed_fails():
+    print("refusing an extracted core whose bleed sits on other nets")
+    text = EXTRACTED_CORE.replace("xcs_sb ", "xcs_top ").replace("X10 xcs_d2 ", "X10 xcs_d3 ")
+    with pytest.raises(MeasureError, match="bleed"):
+        noise.core_groups(text)
+
+
+def test_replica_bleed_stays_in_the_rest(tmp_path):
+    print("keeping the replica bleed out of the bleed group")
+    terms = dict(NOISE_TERMS)
+    terms["xdut.xcore.xcs.xmbr.msky130_fd_pr__pfet_01v8"] = 0.5
+    write_noise_terms(tmp_path, terms)
+    result = factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
+    np.testing.assert_allclose(result["bleed"], 0.06, rtol=1e-9)
+    np.testing.assert_allclose(result["rest"], 0.04 + 0.01 + 0.02 + 0.5 + 0.001, rtol=1e-9)
+
+
+def test_schematic_without_bleed_fails(tmp_path):
+    print("refusing a noise record with no bleed device")
+    terms = {path: term for path, term in NOISE_TERMS.items() if ".xmb." not in path and ".xmbc." not in path
+             and ".xrdb_" not in path}
+    write_noise_terms(tmp_path, terms)
+    with pytest.raises(MeasureError, match="no device matched the group.s. bleed"):
+        factor_terms(read_raw(tmp_path / "noise_terms.raw").vectors)
 
 
 def test_garbled_cells_fail():

@@ -32,12 +32,14 @@ xload drivep outp driven loadn load
 xcs loadn outn cs
 .ends core
 .subckt load drivep outp driven outn
-xr1_1 drivep middle unit r=1k
-xr1_2 middle outp unit r=1k
-xr2_1 driven outn unit r=1160
+xr1a_1 drivep middle unit r=1k
+xr1b_1 middle outp unit r=1k
+xr2a_1 driven tap unit r=580
+xr2b_1 tap outn unit r=580
 .ends load
 .subckt cs a b
-xm2 a b unit r=8700
+xm2 a d2 unit r=8700
+xrdb_1 d2 b unit r=870
 .ends cs
 .subckt followers a b
 xmfn a b unit r=3483
