@@ -158,8 +158,6 @@ XMPcgC_6 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=
 XMPcgC_7 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPcgC_8 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPcgC_9 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPcgC_10 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPcg_10 mid_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Source ics, 50 units of 12.5 uA
 * They give I2/13 to the two-finger CS replica, so I2 is near 8.1 mA at tt.
@@ -225,7 +223,7 @@ XMPvcg_3 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 a
 XMPvcg_4 level_cg gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNcg1 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNcg2 level_cg level_cg source_cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRcg source_cg vss vss sky130_fd_pr__res_high_po w=1.41 l=55 ; 9.35 kohm, 50 mV per kohm
+XRcg source_cg vss vss sky130_fd_pr__res_high_po w=1.41 l=49.595 ; 11.7 kohm, 50 mV per kohm
 XClcg level_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XRfcg level_cg vcas_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.3 ; 3.5 kohm
 XCfcg vcas_cg vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -1,7 +1,6 @@
 * Common-gate input stage
 
 .subckt cg_stage rfin x cg_out icg vcas vdd vss
-.param lrb=10.63 wm1=110
 
 * input DC block, bottom plates on rfin
 * 15.1 pF holds S11 near -10 dB at 0.4 GHz; more costs bottom-plate capacitance at 2.4 GHz
@@ -15,31 +14,39 @@ XCin7 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCin8 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCin9 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
-* source bias, 270 ohm as two 540 ohm units
-* V(x) = I1 Rb near 0.3 V keeps vcas below 1.45 V at 1.71 V and -40 C
-XRb1 x vss vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
-XRb2 x vss vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
+* source bias, 260 ohm as two 520 ohm units
+* V(x) = I1 Rb stays near 0.37 V at fast_hot, where constant-gm raises I1 by 39 %,
+* so M1 keeps 100 mV under the highest vcas_cg that its source gives at 1.71 V
+XRb1 x vss vss sky130_fd_pr__res_high_po w=5.73 l=7.896
+XRb2 x vss vss sky130_fd_pr__res_high_po w=5.73 l=7.896
 
-* input device, 1.1 mA at 11 uA/um
-* gm + gmb near 16 mS with 1/Rb gives the 50 ohm match
-XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w={wm1} l=0.15 nf=10 ad={wm1*0.174} as={wm1*0.145} pd={wm1*1.23} ps={wm1*1.03}
+* input device, 1.13 mA at 15 uA/um
+* gm + gmb near 16 mS with 1/Rb puts Re(Zin) near 46 ohm at tt and 53 ohm at slow_hot,
+* which holds S11 there. L 0.18 holds gm/gds near 11 at fast_hot, where the d1 ripple
+* passed through gds into node x and the CS gain multiplied it.
+XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w=76 l=0.18 nf=10 ad=13.224 as=11.02 pd=94.68 ps=78.9
 
-* cascode, 19 uA/um
-* 60 um lifts d1, so M1 stays out of triode at the slow corners with tt cascode levels.
-* Four 15 um fingers keep the drains inside both halves, for the cg_out pole.
-XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=13.1 pd=61.2 ps=91.7
+* cascode, 18 uA/um
+* L 0.18 holds gm/gds near 18 at fast_hot and halves the supply ripple at d1 against
+* L 0.15; 64 um keeps its Vgs low enough to leave M1 its headroom there.
+XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.18 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+
+* supply trim on cg_out, 20 fF to vdd
+* Without it the ripple fractions at cg_out and cs_out part by 0.03 to 0.05 near 1 GHz;
+* with it they stay within 0.02 at tt and slow_hot and 0.04 at the fast corners.
+XCt cg_out vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * replica, a tenth of M1 and of M1C over 10 Rb
 * cascoded so the replica sees the same Vds as M1; icg = I1/10
 * 10 Rb is five units of Rb in series, so the ratio holds over the corners and the resistor
-* mismatch stays under a third of that of the 10 um finger
-XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w={wm1/10} l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRr1 xr xr1 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
-XRr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
-XRr3 xr2 xr3 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
-XRr4 xr3 xr4 vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
-XRr5 xr4 vss vss sky130_fd_pr__res_high_po w=5.73 l={lrb}
+* mismatch stays under a third of that of the M1 finger
+XM1R d1r icg xr vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.18 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
+XM1RC icg vcas d1r vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.18 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XRr1 xr xr1 vss sky130_fd_pr__res_high_po w=5.73 l=7.896
+XRr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=5.73 l=7.896
+XRr3 xr2 xr3 vss sky130_fd_pr__res_high_po w=5.73 l=7.896
+XRr4 xr3 xr4 vss sky130_fd_pr__res_high_po w=5.73 l=7.896
+XRr5 xr4 vss vss sky130_fd_pr__res_high_po w=5.73 l=7.896
 
 * replica node bypass, 5 pF
 * the pfet sources of icg carry supply ripple that rises with frequency
