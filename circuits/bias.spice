@@ -1,7 +1,6 @@
 * Constant-gm bias
 
 .subckt bias icg ics vbleed vbleed_cas vcas_cg vcas_cs vfg vsf vdd vss
-.param ldeg=11.3 wb=16 lb=0.15 nfb=2 wbc=24 lbc=0.15 lrcas=7.65
 
 * Set the reference current
 * The offset of this pair moves every bias current together, so it is long, wide and in
@@ -160,7 +159,7 @@ XMPcgC_8 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=
 XMPcgC_9 icg cas_p mid_cg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Source ics, 50 units of 12.5 uA
-* They give I2/13 to the two-finger CS replica, so I2 is near 8.1 mA at tt.
+* I2 is eight times ics plus the bleed, near 7.5 mA at tt.
 XMPcs_1 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPcs_2 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPcs_3 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -186,6 +185,31 @@ XMPcs_22 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=
 XMPcs_23 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPcs_24 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPcs_25 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_26 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_27 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_28 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_29 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_30 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_31 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_32 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_33 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_34 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_35 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_36 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_37 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_38 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_39 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_40 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_41 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_42 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_43 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_44 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_45 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_46 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_47 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_48 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_49 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPcs_50 mid_cs gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPcsC_1 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPcsC_2 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPcsC_3 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -211,6 +235,31 @@ XMPcsC_22 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as
 XMPcsC_23 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPcsC_24 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPcsC_25 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_26 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_27 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_28 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_29 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_30 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_31 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_32 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_33 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_34 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_35 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_36 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_37 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_38 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_39 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_40 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_41 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_42 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_43 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_44 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_45 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_46 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_47 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_48 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_49 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPcsC_50 ics cas_p mid_cs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Set and filter vcas_cg
 * The cascode bypass in the stage (5 pF) does the filtering, so the series resistor is small
@@ -286,24 +335,30 @@ XRfsf level_sf vsf vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 XCfsf vsf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 
-* Set vbleed from a half slice of the bleed
-XMNbl_1 mid_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNbl_2 mid_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNbl_3 mid_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNblC level_bl cas_n mid_bl vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XRbl1 vdd sbl1 vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
-XRbl2 sbl1 sbl vss sky130_fd_pr__res_high_po w=5.73 l={ldeg}
-XMPbl level_bl level_bl sbl vdd sky130_fd_pr__pfet_01v8 w={wb/2} l={lb} nf={nfb/2} ad={wb*0.145/2} as={wb*0.145/2} pd={wb} ps={wb}
+* Set vbleed
+* A cascoded third of a bleed slice takes two reference units, so the bleed carries
+* 48 of them (2.46 mA at tt) and tracks the constant-gm currents. The sinks have no
+* cascode, because level_bl falls to 0.3 V at slow_cold.
+XMNbl_1 level_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNbl_2 level_bl gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPblC level_bl vbleed_cas mid_bl mid_bl sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPbl mid_bl level_bl sbl vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRbl1 vdd sbl1 vss sky130_fd_pr__res_high_po w=5.73 l=11.427
+XRbl2 sbl1 sbl2 vss sky130_fd_pr__res_high_po w=5.73 l=11.427
+XRbl3 sbl2 sbl vss sky130_fd_pr__res_high_po w=5.73 l=11.427
 XRfbl level_bl vbleed vss sky130_fd_pr__res_high_po w=0.69 l=20.086
 XCfbl vbleed vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * Set vbleed_cas
-XMNbc_1 mid_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNbc_2 mid_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNbc_3 mid_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNbcC level_bc cas_n mid_bc vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XRbc vdd sbc_top vss sky130_fd_pr__res_high_po w=0.69 l={lrcas}
-XMPbc level_bc level_bc sbc_top vdd sky130_fd_pr__pfet_01v8 w={wbc/2} l={lbc} nf={nfb/2} ad={wbc*0.145/2} as={wbc*0.145/2} pd={wbc} ps={wbc}
+* A third of a slice of MBC under three Rdb units and Rbcx, so the source of MBC sits at
+* vdd less I_B Rdb less 0.4 V (Rbcx), which gives MB 100 mV over vdsat at every corner.
+XMNbc_1 level_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNbc_2 level_bc gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPbc level_bc level_bc top_bc top_bc sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XRbc1 vdd sbc1 vss sky130_fd_pr__res_high_po w=5.73 l=11.427
+XRbc2 sbc1 sbc2 vss sky130_fd_pr__res_high_po w=5.73 l=11.427
+XRbc3 sbc2 sbc3 vss sky130_fd_pr__res_high_po w=5.73 l=11.427
+XRbcx sbc3 top_bc vss sky130_fd_pr__res_high_po w=0.69 l=7.377 ; sets the Vsd of MB
 XRfbc level_bc vbleed_cas vss sky130_fd_pr__res_high_po w=0.69 l=20.086
 XCfbc vbleed_cas vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
