@@ -58,13 +58,3 @@ xaggressor vdd_rail aggressor delay={clock_delay}
 xloadp outp vdd_rail mixer_load
 xloadn outn vdd_rail mixer_load
 .ends surroundings
-
-* EXPLORATION ONLY, never merged: schematic wire-load estimates of the core nets
-* (budget: cg_out, cs_out, d1 and d2 at most 100 fF together), MIM bottom plates at 1.7 %
-cestimate_rfin rfin 0 257f
-cestimate_x xdut.x 0 50f
-cestimate_cg xdut.cg_out 0 25f
-cestimate_cs xdut.cs_out 0 25f
-cestimate_d1 xdut.xcore.xcg.d1 0 25f
-cestimate_d2 xdut.xcore.xcs.d2 0 25f
-cestimate_g2 xdut.xcore.xcs.g2 0 58f
