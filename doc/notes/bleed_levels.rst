@@ -23,5 +23,6 @@ slow_cold and 0.43 V at fast_cold. The bleed alone reads 22 to 82 uS at d2,
 under 0.012 of 1/R2.
 
 The n-well of MBC adds about 60 fF from its source to the substrate, which the
-transistor model leaves out. The schematic runs carry it as an estimate on the
-source node until the core is extracted.
+transistor model leaves out. The schematic figures of this round carry it as a
+60 fF estimate on that node, which belongs with the core wire-load estimates
+until the core is extracted.
