@@ -66,7 +66,7 @@ def _function(folder):
 # Each bench with its record writer, one of its files, one vector in it and its figure count
 BENCHES = {
     "sparam": (_sparam, "sparam_low.txt", "vcs", 23),
-    "noise": (_noise, "noise.txt", "inoise_spectrum", 19),
+    "noise": (_noise, "noise.txt", "inoise_spectrum", 21),
     "iip3": (_iip3, "iip3_low_2.txt", "vemf", 10),
     "psrr": (_psrr, "psrr_high.txt", "vdd", 18),
     "stability": (_stability, "stability_low.txt", "s32", 4),
