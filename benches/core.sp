@@ -9,13 +9,13 @@ SENBAL core capacitance at node x
 .param drive=1 probe=0
 
 * Device under test
-xdut rfin x cg_out cs_out icg ics vcas_cg vcas_cs vdd vdd 0 senbal_core
+xdut rfin x cg_out cs_out icg ics vbleed vbleed_cas vcas_cg vcas_cs bypass bypass_n vdd vdd 0 senbal_core
 
 * Supply and bias
 * The bias block's schematic sets the operating point, because fixed tt levels put M1
 * at the edge of triode at the slow corners, which the circuit never sees.
 vsupply vdd 0 {vdd}
-xbias icg ics vcas_cg vcas_cs vfg vsf vdd 0 bias
+xbias icg ics vbleed vbleed_cas vcas_cg vcas_cs vfg vsf bypass bypass_n vdd 0 bias
 
 * Output loads
 cload_cg cg_out 0 100f

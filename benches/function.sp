@@ -15,7 +15,7 @@ vidd vdd_rail vdd_pin dc 0
 xsurroundings rfin outp outn range vdd_rail surroundings tone1=6.325m freq1=1g
 + rail_start=0 rail_ramp=100n range_open={range_open}
 
-.save v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_pin) i(vidd) v(xdut.x) v(xdut.xbias.bypass)
+.save v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_pin) i(vidd) v(xdut.x) v(xdut.bypass)
 
 .control
 set num_threads=1
@@ -24,7 +24,7 @@ set wr_vecnames
 
 * Power up and keep the last 400 ns on a uniform step
 tran 10p 1u 0.6u 10p
-linearize v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_pin) i(vidd) v(xdut.x) v(xdut.xbias.bypass)
+linearize v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_pin) i(vidd) v(xdut.x) v(xdut.bypass)
 let vod = v(outp) - v(outn)
 let vemf = v(xsurroundings.xsource.emf)
 let vdd = v(vdd_pin)
@@ -40,7 +40,7 @@ echo "vx_drift_mv = $&vx_drift"
 echo "idd_drift_ua = $&idd_drift"
 
 * Print the filter bypass at the end, near 0 V once released
-let bypass = v(xdut.xbias.bypass)
+let bypass = v(xdut.bypass)
 let bypass_end_v = bypass[length(bypass) - 1]
 echo "bypass_end_v = $&bypass_end_v"
 .endc

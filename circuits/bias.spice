@@ -1,6 +1,6 @@
 * Constant-gm bias
 
-.subckt bias icg ics vbleed vbleed_cas vcas_cg vcas_cs vfg vsf vdd vss
+.subckt bias icg ics vbleed vbleed_cas vcas_cg vcas_cs vfg vsf bypass bypass_n vdd vss
 
 * Set the reference current
 * The offset of this pair moves every bias current together, so it is long, wide and in

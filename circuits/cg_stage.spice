@@ -1,6 +1,6 @@
 * Common-gate input stage
 
-.subckt cg_stage rfin x cg_out icg vcas vdd vss
+.subckt cg_stage rfin x cg_out icg vcas bypass_n vdd vss
 
 * input DC block, bottom plates on rfin
 * 15.1 pF holds S11 near -10 dB at 0.4 GHz; more costs bottom-plate capacitance at 2.4 GHz
@@ -54,8 +54,11 @@ XCr1 icg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCr2 icg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCr3 icg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
-* gate feed and bypass, 10 kohm and 10 pF
-XRg icg g vss sky130_fd_pr__res_high_po w=0.69 l=20.086
+* gate feed and bypass, 100 kohm and 10 pF
+* The 160 kHz corner keeps the supply ripple of icg off the gate of M1. The start-up shorts
+* the feed with MYg, a pfet because the line sits 1.2 to 1.4 V above vss.
+XRg icg g vss sky130_fd_pr__res_high_po w=0.35 l=100
+XMYg icg bypass_n g vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCg1 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCg2 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCg3 g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28

@@ -1,6 +1,6 @@
 * Common-source noise-cancelling stage
 
-.subckt cs_stage x cs_out ics vbleed vbleed_cas vcas vdd vss
+.subckt cs_stage x cs_out ics vbleed vbleed_cas vcas bypass bypass_n vdd vss
 
 * coupling from x, 3.4 pF, bottom plates on the gate side
 * two units hold 0.88 of the x swing at the gate and keep C at node x down
@@ -54,8 +54,13 @@ XCr1 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCr2 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCr3 ics vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
-* gate feed, 10 kohm
-XRg ics g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.086
+* gate feed, 100 kohm
+* Behind the coupling capacitor the feed passes ics ripple to the gate of M2 only below
+* 0.5 MHz. The start-up shorts it with a transmission gate, because the line sits near
+* 0.85 V, where neither device alone conducts at a low supply.
+XRg ics g2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XMYgn ics bypass g2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYgp ics bypass_n g2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate bypass, 5 pF
 XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
