@@ -31,11 +31,6 @@ XM1 d1 g x vss sky130_fd_pr__nfet_01v8 w=76 l=0.18 nf=10 ad=13.224 as=11.02 pd=9
 * L 0.15; 64 um keeps its Vgs low enough to leave M1 its headroom there.
 XM1C cg_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.18 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 
-* supply trim on cg_out, 20 fF to vdd
-* Without it the ripple fractions at cg_out and cs_out part by 0.03 to 0.05 near 1 GHz;
-* with it they stay within 0.02 at tt and slow_hot and 0.04 at the fast corners.
-XCt cg_out vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
 * replica, a tenth of M1 and of M1C over 10 Rb
 * cascoded so the replica sees the same Vds as M1; icg = I1/10
 * 10 Rb is five units of Rb in series, so the ratio holds over the corners and the resistor
