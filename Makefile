@@ -101,4 +101,5 @@ crossings:
 
 # Compare the follower and sink currents with the followers written unit by unit
 followers-units:
+	$(PYTHON) -m measure.units circuits/followers.spice --out build/records/followers_units.spice
 	$(SIGNOFF) sim signoff/records/followers_units.toml followers_units --corner tt,slow_cold --samples 0 -j 2 --out build/followers_units
