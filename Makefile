@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUNS ?= build/signoff
 
-.PHONY: function review layout plot model fit blocker linearity datasheet crossings followers-units test pytest signoff lock clean
+.PHONY: function review layout plot model fit blocker linearity datasheet crossings followers-units estimates test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -98,6 +98,16 @@ clean:
 crossings:
 	$(SIGNOFF) sim signoff/crossings/crossings.toml op sparam startup --schematic --samples 0 -j 4 --out build/crossings
 	$(SIGNOFF) sim signoff/crossings/crossings.toml psrr --samples 0 -j 3 --out build/crossings_psrr
+
+# Run the schematic with the wire-load estimates of the core nets at every corner
+ESTIMATES := build/estimates
+ESTIMATE_CORNERS := tt,slow_hot,slow_cold,fast_cold,fast_hot
+
+estimates:
+	rm -rf $(ESTIMATES) && mkdir -p $(ESTIMATES)
+	cp -r benches circuits $(ESTIMATES)/
+	cat benches/estimates.spice >> $(ESTIMATES)/benches/env.spice
+	$(SIGNOFF) sim signoff/records/estimates.toml sparam noise psrr iip3 stability startup function --schematic --corner $(ESTIMATE_CORNERS) -j 4 --out $(ESTIMATES)/runs
 
 # Compare the follower and sink currents with the followers written unit by unit
 followers-units:
