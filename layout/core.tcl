@@ -2,30 +2,45 @@
 
 # Transistors: fingers, finger width and length (um)
 array set fet {
-    M1   {10 10 0.15}
-    M1R  {1 10 0.15}
-    M1C  {4 15 0.15}
-    M1RC {1 6 0.15}
+    M1   {10 7.6 0.18}
+    M1R  {1 7.6 0.18}
+    M1C  {4 16 0.18}
+    M1RC {1 6.4 0.18}
+    MYg  {1 4 0.15}
     M2   {24 11.5 0.15}
-    M2R  {2 11.5 0.15}
-    M2C  {24 10 0.3}
-    M2RC {2 10 0.3}
-    MS1  {4 8 0.15}
-    MS2  {12 10 0.15}
+    M2R  {3 11.5 0.15}
+    M2C  {24 12.5 0.45}
+    M2RC {3 12.5 0.45}
+    MB   {24 12 0.2}
+    MBR  {3 12 0.2}
+    MBC  {48 8 0.15}
+    MBRC {6 8 0.15}
+    MYgn {1 1 0.15}
+    MYgp {1 2 0.15}
+    MS1  {10 12 0.15}
+    MS2  {32 12 0.15}
     MPU  {1 0.42 8}
 }
 
-# Poly resistors: parallel units, width and length (um)
+# Poly resistors: units, width and length (um); Rb and Rdb units in
+# parallel, Rr units in series
 array set res {
-    Rb  {2 5.73 8.236}
-    Rr  {5 5.73 8.236}
-    Rg1 {1 0.69 20.086}
-    Rg2 {1 0.69 20.086}
-    Rf  {1 0.69 41.286}
-    R1  {3 2.85 10.14}
-    R2  {10 2.85 10.14}
-    R1L {4 2.85 10.14}
-    R2L {13 2.85 10.14}
+    Rb   {2 5.73 7.896}
+    Rr   {5 5.73 7.896}
+    Rg1  {1 0.35 100}
+    Rg2  {1 0.35 100}
+    Rdb  {8 5.73 11.427}
+    Rdbr {1 5.73 11.427}
+    Rf   {1 0.69 41.286}
+    RL   {1 2.85 8.4}
+}
+
+# Load units of one array: part and count
+array set load {
+    R1A 4
+    R1B 5
+    R2A 13
+    R2B 16
 }
 
 # MIM capacitors: units, width and length (um)
@@ -34,9 +49,11 @@ array set cap {
     Cg  {6 30 28}
     Cr1 {3 30 28}
     Cv1 {3 30 28}
+    Ct  {1 3 3}
     Cc  {2 30 28}
     Cr2 {3 30 28}
     Cv2 {3 30 28}
+    Csb {1 4.5 4.5}
     Cf  {1 30 30}
 }
 
@@ -76,6 +93,9 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         set h [lindex {0 0.13 0.14 0.16} $level]
         cut $level [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    if {$from < 3 && $to > 3} {
+        rect m3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
     }
 }
 
@@ -217,7 +237,7 @@ proc res_tie {name rail} {
     set side [expr {$rail < $y ? -1 : 1}]
     set ring [expr {$y + $side * $hy}]
     rect m1 [expr {$x - $hx + 0.2}] $rail [expr {$x + $hx - 0.2}] [expr {$ring - $side * 0.2}]
-    rect mcon [expr {$x - $hx + 0.3}] $ring [expr {$x + $hx - 0.3}] [expr {$ring - $side * 0.17}]
+    rect mcon [expr {$x - $hx + 0.45}] $ring [expr {$x + $hx - 0.45}] [expr {$ring - $side * 0.17}]
 }
 
 # Short one head of an upright resistor to its guard ring
@@ -501,9 +521,70 @@ proc strap_drop {x strap track} {
     wire m3 $x $strap $x $track
 }
 
+
+# Contact one column of a transistor at height y up to metal2 or metal3
+proc tap {name k y {to 2}} {
+    set x [column $name $k]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$to == 3} {stack $x $y 2 3}
+    return $x
+}
+
+# Single MIM capacitor with its plate centred at x y; returns the plate edges
+proc mim {name key x y} {
+    global cap
+    lassign $cap($key) units w l
+    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.73}] $y 0 w $w l $l
+    list [expr {$x - $w / 2.0}] [expr {$y - $l / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $l / 2.0}]
+}
+
+# N-well over a run of pfets that share one well net
+proc well {first last} {
+    global dev
+    lassign $dev($first) type x1 y nf w l p rx ry
+    lassign $dev($last) type x2 y2 nf2 w2 l2 p2 rx2 ry2
+    set h [expr {max($ry, $ry2) + 0.265}]
+    rect nwell [expr {$x1 - $rx - 0.265}] [expr {$y - $h}] [expr {$x2 + $rx2 + 0.265}] [expr {$y + $h}]
+}
+
+# Matched row from x0 rightwards: dummy, half, replica, half, dummy.
+# Returns the centre line of the right dummy's ring.
+proc matched_row {prefix type x0 y main replica} {
+    global fet gap_dummy gap_replica
+    lassign $fet($main) nf w l
+    lassign $fet($replica) rnf rw rl
+    set left [expr {$nf / 2}]
+    set hd [half_width 1 $l]
+    set ha [half_width $left $l]
+    set hb [half_width [expr {$nf - $left}] $l]
+    set hr [half_width $rnf $rl]
+    set xd1 [expr {$x0 + $hd}]
+    set xa [expr {$xd1 + $hd + $gap_dummy + $ha}]
+    set xr [expr {$xa + $ha + $gap_replica + $hr}]
+    set xb [expr {$xr + $hr + $gap_replica + $hb}]
+    set xd2 [expr {$xb + $hb + $gap_dummy + $hd}]
+    mos ${prefix}d1 $type $xd1 $y 1 $w $l
+    mos ${prefix}a $type $xa $y $left $w $l
+    mos ${prefix}r $type $xr $y $rnf $rw $rl
+    mos ${prefix}b $type $xb $y [expr {$nf - $left}] $w $l
+    mos ${prefix}d2 $type $xd2 $y 1 $w $l
+    dummy ${prefix}d1
+    dummy ${prefix}d2
+    expr {$xd2 + $hd}
+}
+
+# First and last column of a row's halves, widened by the strap overhang
+proc span {prefix} {
+    global dev
+    list [expr {[column ${prefix}a 0] - 0.2}] \
+        [expr {[column ${prefix}b [lindex $dev(${prefix}b) 3]] + 0.2}]
+}
+
 # Common-gate stage
 proc draw_cg_stage {} {
-    global cap res fet rdev pins cap_rows
+    global cap res fet rdev pins dev cap_rows
     load cg_stage
     lassign $cap(Cin) units w l
     set rows [stage_rows cg M1 M1R M1C M1RC 0]
@@ -515,7 +596,7 @@ proc draw_cg_stage {} {
     set left [expr {min([dict get $rows A left], [dict get $rows B left])}]
     set right [expr {max([dict get $rows A right], [dict get $rows B right])}]
 
-    # Rb beside the rows, Rr and Rg1 to their left, each with its guard ring on the base rail
+    # Rb beside the rows and Rr to their left, each with its guard ring on the base rail
     lassign $res(Rb) n rw rl
     set half [expr {($n * $rw + ($n - 1) * 0.48) / 2.0 + 0.65}]
     resistor cgRb Rb [expr {$right + 2.0 + $half}] [expr {0.6 + $rl / 2.0 + 2.73}]
@@ -526,11 +607,13 @@ proc draw_cg_stage {} {
     set x_rr [expr {$x_vcas - 1.5 - $half}]
     resistor cgRr Rr $x_rr [expr {0.6 + $rl / 2.0 + 2.73}]
     set x_g [expr {$x_rr - $half - 1.2}]
-    lassign $res(Rg1) n rw rl
-    set half [expr {$rw / 2.0 + 0.65}]
-    set x_rg [expr {$x_g - 1.5 - $half}]
-    resistor cgRg Rg1 $x_rg [expr {0.6 + $rl / 2.0 + 2.73}]
-    set x_vss [expr {$x_rg - $half - 2.0}]
+
+    # Gate feed Rg lies along the base rail, its g end next to the g vertical
+    lassign $res(Rg1) n gw gl
+    set y_rg [expr {$base2 + 0.5 + $gw / 2.0 + 0.65}]
+    set x_rgc [expr {$x_g - 2.0 - $gl / 2.0 - 1.0}]
+    resistor cgRg Rg1 $x_rgc $y_rg 1
+    set x_vss [expr {$x_rgc - $gl / 2.0 - 2.73 - 2.0}]
     foreach name {cgRb cgRr cgRg} {
         res_tie $name $base1
     }
@@ -551,11 +634,26 @@ proc draw_cg_stage {} {
     }
     res_ground cgRr 0 [expr {$n % 2 ? -1 : 1}]
 
+    # Bypass switch MYg above Rg, its well on a vdd rail of its own
+    lassign $fet(MYg) ynf yw yl
+    set vr1 [expr {$y_rg + $gw / 2.0 + 0.65 + 0.5}]
+    set vr2 [expr {$vr1 + 0.8}]
+    set x_my [expr {$x_g - 3.0}]
+    set y_my [expr {$vr2 + 0.5 + $yw / 2.0 + 0.915}]
+    mos cgMYg pfet $x_my $y_my $ynf $yw $yl
+    rect m1 [expr {$x_my - 1.5}] $vr1 [expr {$x_my + 1.8}] $vr2
+    tie cgMYg $vr1
+    set x_myv [expr {$x_my + 1.4}]
+    stack $x_myv [expr {($vr1 + $vr2) / 2}] 1 3
+    set y_bp [expr {$y_my + $yw / 2.0 + 1.6}]
+    gate cgMYg [expr {$x_my - [lindex $dev(cgMYg) 7] - 0.55}] $y_bp
+
     # Cap array above the channel: Cv1, Cr1, Cg, Cin from left to right
     set top $at2
-    foreach key {Rb Rr Rg1} {
+    foreach key {Rb Rr} {
         set top [expr {max($top, 0.6 + [lindex $res($key) 2] + 5.46)}]
     }
+    set top [expr {max($top, $y_bp + 0.5)}]
     set grid [expr {$top + 8.5}]
     set strap [expr {$grid - 2.1}]
     set tracks {}
@@ -602,9 +700,10 @@ proc draw_cg_stage {} {
     set x_cr [lindex [dict get $groups Cr1] 0]
     set x_cg [lindex [dict get $groups Cg] 0]
     set x_cv [lindex [dict get $groups Cv1] 0]
-    lassign [head cgRg 0 1] x_rgt
+    lassign [head cgRg 0 -1] x_rgi
     lassign [head cgRr [expr {[lindex $res(Rr) 0] - 1}] 1] x_rrt
-    wire m2 $x_cr $t_icg $slot_right $t_icg 0.6
+    set x_myi [column cgMYg 0]
+    wire m2 [expr {min($x_cr, $x_rgi)}] $t_icg $slot_right $t_icg 0.6
     wire m2 $x_cg $t_g $x_g $t_g 0.6
     wire m2 $x_cv $t_vcas $x_vcas $t_vcas 0.6
     wire m2 $x_rrt $t_xr $slot_left $t_xr 0.6
@@ -612,12 +711,16 @@ proc draw_cg_stage {} {
     strap_drop $x_cg $strap $t_g
     strap_drop $x_cv $strap $t_vcas
 
-    # icg: replica gate slot and the top of Rg1
+    # icg: replica gate slot, the far end of Rg and the source of MYg
     stack $slot_right $t_icg 2 3
     wire m3 $slot_right [dict get $rows exit] $slot_right $t_icg
-    lassign [res_via cgRg 0 1] hx hy
+    lassign [res_via cgRg 0 -1] hx hy
     stack $hx $t_icg 2 3
     wire m3 $hx $hy $hx $t_icg
+    set y_myi [expr {$y_my + 1.0}]
+    tap cgMYg 0 $y_myi 3
+    stack $x_myi $t_icg 2 3
+    wire m3 $x_myi $y_myi $x_myi $t_icg
 
     # xr: replica source slot and the top of Rr
     set ya [dict get $rows A y]
@@ -627,14 +730,18 @@ proc draw_cg_stage {} {
     stack $hx $t_xr 2 3
     wire m3 $hx $hy $hx $t_xr
 
-    # g: row A gate track and the bottom of Rg1
+    # g: row A gate track, the near end of Rg and the drain of MYg
     set ta [expr {($at1 + $at2) / 2}]
     rect m1 $x_g $at1 [dict get $rows A left] $at2
-    lassign [res_via cgRg 0 -1 2] hx hy
+    lassign [res_via cgRg 0 1 2] hx hy
     wire m2 $hx $hy $x_g $hy
     drop $x_g $t_g $ta 1
     stack $x_g $hy 2 3
     wire m3 $x_g $ta $x_g $hy
+    set y_myg [expr {$y_my - 1.0}]
+    set x_myg [tap cgMYg 1 $y_myg]
+    wire m2 $x_myg $y_myg $x_g $y_myg
+    stack $x_g $y_myg 2 3
 
     # vcas: row B gate track
     set tb [expr {($bt1 + $bt2) / 2}]
@@ -647,9 +754,24 @@ proc draw_cg_stage {} {
     stack $x_sheet $base 1 3
     wire m3 $x_sheet $base $x_sheet [expr {$grid + 1.0}]
 
-    # Output bus
+    # Output bus, with the supply trim Ct under its middle
     set bus [expr {$base1 - 2.0}]
     set outs [output_bus cg $rows $bus]
+    lassign $cap(Ct) cu cw cl
+    set x_ct [expr {([lindex $outs 0] + [lindex $outs end]) / 2.0}]
+    set y_ct [expr {$bus - 2.0 - $cl / 2.0 - 0.2}]
+    mim cgCt Ct $x_ct $y_ct
+    stack $x_ct $bus 2 4
+    wire m4 $x_ct $y_ct $x_ct $bus 1.0
+
+    # vdd track under Ct: its bottom plate and the well of MYg
+    set vdd [expr {$y_ct - $cl / 2.0 - 2.5}]
+    set x_ctb [expr {$x_ct + $cw / 2.0 + 0.9}]
+    wire m3 $x_ctb $y_ct $x_ctb $vdd
+    stack $x_ctb $vdd 2 3
+    wire m2 $x_myv $vdd $x_ctb $vdd 0.6
+    stack $x_myv $vdd 2 3
+    wire m3 $x_myv [expr {($vr1 + $vr2) / 2}] $x_myv $vdd
 
     # Ports
     set cin [dict get $groups Cin]
@@ -659,16 +781,18 @@ proc draw_cg_stage {} {
     pin cg_stage icg m2 $x_cr $t_icg
     pin cg_stage vcas m2 $x_cv $t_vcas
     pin cg_stage vss m1 $x_vss $base
+    pin cg_stage vdd m2 $x_ctb $vdd
+    pin cg_stage bypass_n m1 [expr {$x_my - [lindex $dev(cgMYg) 7] - 0.55}] $y_bp
     set pins(cg_stage,grid) $grid
     set pins(cg_stage,strap) $strap
-    set pins(cg_stage,edge) [expr {$edge}]
+    set pins(cg_stage,edge) $edge
     set pins(cg_stage,bus) [list $bus [lindex $outs 0] [lindex $outs end]]
     set pins(cg_stage,base) [list $base $x_vss $edge]
 }
 
 # Common-source stage
 proc draw_cs_stage {} {
-    global cap res fet rdev pins dev cap_rows
+    global cap res fet rdev pins dev cap_rows gap_replica
     load cs_stage
     lassign $cap(Cc) units w l
     set rows [stage_rows cs M2 M2R M2C M2RC 1]
@@ -679,31 +803,225 @@ proc draw_cs_stage {} {
     set base [expr {($base1 + $base2) / 2}]
     set left [expr {min([dict get $rows A left], [dict get $rows B left])}]
     set right [expr {max([dict get $rows A right], [dict get $rows B right])}]
-
-    # Rg2 lies under the rows, its left head on the g2 vertical
+    set ya [dict get $rows A y]
+    set yb [dict get $rows B y]
     set x_g2 [expr {$left - 1.2}]
-    lassign $res(Rg2) n rw rl
-    set across [expr {$rw / 2.0 + 0.65}]
-    set y_rg [expr {$base1 - 0.6 - $across}]
-    resistor csRg Rg2 [expr {$x_g2 + $rl / 2.0 + 1.0}] $y_rg 1
-    res_tie csRg $base1
-    lassign [head csRg 0 1] x_ics
-    set x_rails [expr {$right + 0.8}]
     set x_vcas [expr {$right + 2.0}]
-    set x_vss [expr {max($x_ics, $x_vcas) + 2.5}]
-    rect m1 [expr {$x_g2 - 1.5}] $base1 $x_vss $base2
 
-    # Rails joined on the right
-    lassign [dict get $rows A rail] a1 a2
-    rect m1 [dict get $rows A right] $a1 $x_rails $a2
-    rect m1 [dict get $rows B right] $base1 $x_rails $base2
-    stack $x_rails [expr {($a1 + $a2) / 2}] 1 2
-    stack $x_rails $base 1 2
-    wire m2 $x_rails [expr {($a1 + $a2) / 2}] $x_rails $base
+    # Rails joined on the left, outside the g2 vertical
+    set x_link [expr {$x_g2 - 1.2}]
+    link_rails $rows $x_link
+
+    # Bleed rows to the right: C holds MBC round MBRC, with its drains level
+    # with the sources of row B, and D holds MB round MBR, with its drains
+    # level with the sources of MBC
+    lassign $fet(M2C) bnf bw
+    lassign $fet(MBC) cnf cw
+    lassign $fet(MB) dnf dw
+    set yc [expr {$yb + ($bw - $cw) / 2.0}]
+    set yd [expr {$yc + ($dw - $cw) / 2.0}]
+    set c_end [matched_row csC pfet [expr {$x_vcas + 1.5}] $yc MBC MBRC]
+    set d_end [matched_row csD pfet [expr {$c_end + $gap_replica}] $yd MB MBR]
+    well csCd1 csCa
+    well csCb csCd2
+    well csDd1 csDd2
+    set ryc [expr {$cw / 2.0 + 0.915}]
+    set ryd [expr {$dw / 2.0 + 0.915}]
+
+    # Gate tracks: vbleed_cas over row C, vbleed over row D
+    foreach row {C D} y [list $yc $yd] ry [list $ryc $ryd] {
+        set t1 [expr {$y + $ry + 0.35}]
+        set t2 [expr {$y + $ry + 0.75}]
+        set x1 [expr {[lindex $dev(cs${row}d1) 1] - [lindex $dev(cs${row}d1) 7]}]
+        set x2 [expr {[lindex $dev(cs${row}d2) 1] + [lindex $dev(cs${row}d2) 7]}]
+        rect m1 $x1 $t1 $x2 $t2
+        foreach part {a r b} {
+            lassign $dev(cs${row}$part) type xh yh nf wh lh p rxh
+            gate cs${row}$part [expr {$xh - $rxh - 0.55}] $t2
+        }
+        set track($row) [list $x1 [expr {($t1 + $t2) / 2}]]
+    }
+
+    # Rails: row D on vdd, row C on sbc with MBRC on its own sbrc piece
+    set r1 [expr {$yc - $ryc - 0.6}]
+    set r2 [expr {$yc - $ryc + 0.2}]
+    set rm [expr {($r1 + $r2) / 2}]
+    lassign $dev(csCa) type xa y nf wa l p ha
+    lassign $dev(csCr) type xr y nf wr l p hr
+    lassign $dev(csCb) type xb y nf wb l p hb
+    set x_sbc1 [expr {$xa - $ha - 1.0}]
+    set x_sbc2 [expr {$xb + $hb + 1.0}]
+    set x_sbrc [expr {$xr + $hr + 1.2}]
+    rect m1 [expr {[lindex $dev(csCd1) 1] - 1.0}] $r1 [expr {$xa + $ha + 0.9}] $r2
+    rect m1 [expr {$xr - $hr - 0.9}] $r1 [expr {$x_sbrc + 0.4}] $r2
+    rect m1 [expr {$xb - $hb - 0.9}] $r1 [expr {[lindex $dev(csCd2) 1] + 1.0}] $r2
+    set x_vdd_end [expr {$d_end + 1.0}]
+    rect m1 [expr {[lindex $dev(csDd1) 1] - 1.0}] $r1 $x_vdd_end $r2
+    foreach part {d1 a r b d2} {
+        tie csC$part $r1
+        tie csD$part $r1
+    }
+
+    # Bands: d2 on row C's upper band, continuing row B's; sbc on the lower
+    # bands of C and D; sb on the upper band of D
+    set cu1 [expr {$cw / 2.0 - 1.3}]
+    set cu2 [expr {$cw / 2.0 - 0.2}]
+    set du1 [expr {$dw / 2.0 - 1.3}]
+    set du2 [expr {$dw / 2.0 - 0.2}]
+    foreach half {a b} {
+        columns csC$half 1 $cu1 $cu2
+        columns csC$half 0 [expr {-$cu2}] [expr {-$cu1}]
+        columns csD$half 1 [expr {-$du2}] [expr {-$du1}]
+        columns csD$half 0 $du1 $du2
+    }
+    lassign [span csB] b_first b_last
+    lassign [span csC] c_first c_last
+    lassign [span csD] d_first d_last
+    rect m2 $b_last [expr {$yc + $cu1}] $c_last [expr {$yc + $cu2}]
+    set sbc1 [expr {$yc - $cu2}]
+    set sbc2 [expr {$yc - $cu1}]
+    rect m2 [expr {$x_sbc1 - 0.2}] $sbc1 $d_last $sbc2
+    rect m2 $d_first [expr {$yd + $du1}] $d_last [expr {$yd + $du2}]
+    foreach x [list $x_sbc1 $x_sbc2] {
+        stack $x $rm 1 2
+        wire m2 $x $rm $x [expr {($sbc1 + $sbc2) / 2}]
+    }
+
+    # Replica slices: d2r joins row B's replica source pad, sbrc runs from
+    # MBRC to MBR and down to its rail piece, sbr leaves MBR upwards
+    set d2r1 [expr {$yb + 0.3}]
+    set d2r2 [expr {$yb + 1.1}]
+    columns csCr 1 [expr {$d2r1 - $yc}] [expr {$d2r2 - $yc}]
+    set rep_b [expr {[column csBr [lindex $dev(csBr) 3]] + 0.2}]
+    rect m2 $rep_b $d2r1 [expr {[column csCr 5] + 0.2}] $d2r2
+    set sr1 [expr {$yc + 0.3}]
+    set sr2 [expr {$yc + 1.1}]
+    columns csCr 0 0.3 1.1
+    columns csDr 1 [expr {$sr1 - $yd}] [expr {$sr2 - $yd}]
+    rect m2 [expr {[column csCr 0] - 0.2}] $sr1 [expr {[column csDr 3] + 0.2}] $sr2
+    stack $x_sbrc $rm 1 3
+    stack $x_sbrc [expr {($sr1 + $sr2) / 2}] 2 3
+    wire m3 $x_sbrc $rm $x_sbrc [expr {($sr1 + $sr2) / 2}]
+    columns csDr 0 0.3 1.1
+    set x_dr [lindex $dev(csDr) 1]
+    rect m2 [expr {[column csDr 0] - 0.2}] [expr {$yd + 0.3}] [expr {[column csDr 2] + 0.2}] [expr {$yd + 1.1}]
+    stack $x_dr [expr {$yd + 0.7}] 2 3
+
+    # Rdb array over the bleed rows, the replica unit over MBR
+    lassign $res(Rdb) rn rw rl
+    set count [expr {$rn + [lindex $res(Rdbr) 0] + 2}]
+    set centre [expr {$count / 2}]
+    set sb [expr {$yd + $ryd + 1.1}]
+    set ring_low [expr {$sb + 1.0}]
+    set y_rdb [expr {$ring_low + $rl / 2.0 + 2.73}]
+    set x_rdb [expr {$x_dr - ($centre - ($count - 1) / 2.0) * ($rw + 0.48)}]
+    resistor csRdb Rdb $x_rdb $y_rdb 0 $count
+    lassign [res_ring csRdb] rhx rhy
+    set ring_high [expr {$y_rdb + $rhy}]
+    set vss_rdb [expr {$ring_high + 1.1}]
+    res_tie csRdb $vss_rdb
+    set vdd [expr {$ring_high + 0.8}]
+    set xs {}
+    for {set unit 0} {$unit < $count} {incr unit} {
+        if {$unit == 0 || $unit == $count - 1} {
+            res_ground csRdb $unit 1
+            res_ground csRdb $unit -1
+            continue
+        }
+        lassign [res_via csRdb $unit 1 2] hx hy
+        wire m2 $hx $hy $hx $vdd
+        if {$unit == $centre} {
+            lassign [res_via csRdb $unit -1] hx hy
+            wire m3 $hx $hy $hx [expr {$yd + 0.7}]
+            continue
+        }
+        lassign [res_via csRdb $unit -1 2] hx hy
+        wire m2 $hx $hy $hx $sb
+        lappend xs $hx
+    }
+    lassign [head csRdb 1 -1] x_sb1
+    lassign [head csRdb [expr {$count - 2}] -1] x_sb2
+    wire m2 $x_sb1 $sb $x_sb2 $sb 0.45
+
+    # sb: bars from row D's upper band, and the trim Csb beside row D
+    foreach half {a b} {
+        set x [lindex $dev(csD$half) 1]
+        stack $x [expr {$yd + $du1 + 0.55}] 2 3
+        stack $x $sb 2 3
+        wire m3 $x [expr {$yd + $du1 + 0.55}] $x $sb
+    }
+    lassign $cap(Csb) cu sw sl
+    set x_csb [expr {$d_end + 2.0 + $sw / 2.0 + 0.2}]
+    set y_csb [expr {$yd - 1.0}]
+    mim csCsb Csb $x_csb $y_csb
+    stack $x_csb $sb 2 4
+    wire m4 $x_csb $y_csb $x_csb $sb 1.0
+    wire m2 $x_sb2 $sb $x_csb $sb 0.45
+    set x_csbv [expr {$x_csb + $sw / 2.0 + 0.9}]
+    stack $x_csbv $base 1 3
+    wire m3 $x_csbv $base $x_csbv $y_csb
+
+    # vdd: row D rail up the right side to the track over the Rdb array
+    set x_vdd [expr {max($x_rdb + $rhx, $x_csbv + 1.0) + 1.2}]
+    rect m1 [expr {$x_vdd_end - 0.2}] $r1 [expr {$x_vdd + 0.3}] $r2
+    stack $x_vdd $rm 1 3
+    stack $x_vdd $vdd 2 3
+    wire m3 $x_vdd $rm $x_vdd $vdd
+
+    # Start-up transmission gate left of the g2 vertical, above row A
+    lassign $fet(MYgn) nnf nw nl
+    lassign $fet(MYgp) pnf pw pl
+    set y_tg [expr {$at2 + 3.0}]
+    set x_p [expr {$x_g2 - 3.0}]
+    set x_n [expr {$x_p - 4.5}]
+    mos csMYgp pfet $x_p $y_tg $pnf $pw $pl
+    mos csMYgn nfet $x_n $y_tg $nnf $nw $nl
+    set tr1 [expr {$y_tg + $pw / 2.0 + 0.915 + 0.5}]
+    set tr2 [expr {$tr1 + 0.8}]
+    rect m1 [expr {$x_n - 1.4}] $tr1 [expr {$x_p - 2.1}] $tr2
+    rect m1 [expr {$x_p - 1.6}] $tr1 [expr {$x_p + 1.5}] $tr2
+    tie csMYgn $tr2
+    tie csMYgp $tr2
+    set y_join [expr {$y_tg - 2.3}]
+    foreach name {csMYgn csMYgp} {
+        lassign $dev($name) type x
+        gate $name [expr {$x - [lindex $dev($name) 7] - 0.55}] $y_join
+    }
+    set y_g2 [expr {$y_tg + 0.3}]
+    set y_ics [expr {$y_tg - 0.35}]
+    set x_ng [expr {$x_n + 1.4}]
+    rect m1 [column csMYgn 1] [expr {$y_g2 - 0.2}] $x_ng [expr {$y_g2 + 0.2}]
+    stack $x_ng $y_g2 1 2
+    tap csMYgp 1 $y_g2
+    wire m2 $x_ng $y_g2 $x_g2 $y_g2
+    stack $x_g2 $y_g2 2 3
+    tap csMYgn 0 [expr {$y_tg - 0.22}]
+    set x_tgi [tap csMYgp 0 [expr {$y_tg - 0.5}] 3]
+    wire m2 [column csMYgn 0] $y_ics $x_tgi $y_ics
+    set x_tgv [expr {$x_p + 1.1}]
+    stack $x_tgv [expr {($tr1 + $tr2) / 2}] 1 2
+    wire m2 $x_tgv [expr {($tr1 + $tr2) / 2}] $x_tgv $vdd
+    wire m2 $x_tgv $vdd $x_vdd $vdd 0.45
+
+    # Rg2 above everything, its left end on the g2 vertical, with a vss rail
+    # above it that also takes the Rdb ring, the gate's nfet and the caps
+    lassign $res(Rg2) n gw gl
+    set y_rg [expr {max($vdd + 0.225, $tr2) + 0.6 + $gw / 2.0 + 0.65}]
+    resistor csRg Rg2 [expr {$x_g2 + $gl / 2.0 + 1.0}] $y_rg 1
+    set v1 [expr {$y_rg + $gw / 2.0 + 0.65 + 0.4}]
+    set v2 [expr {$v1 + 0.8}]
+    set vm [expr {($v1 + $v2) / 2}]
+    res_tie csRg $v2
+    set x_nv [expr {$x_n - 0.9}]
+    set x_rdbv [expr {$x_rdb + $rhx - 1.0}]
+    rect m1 [expr {$x_nv - 0.4}] $v1 [expr {$x_vdd + 1.5}] $v2
+    stack $x_nv [expr {($tr1 + $tr2) / 2}] 1 3
+    stack $x_nv $vm 1 3
+    wire m3 $x_nv [expr {($tr1 + $tr2) / 2}] $x_nv $vm
+    rect m1 [expr {$x_rdbv - 0.3}] [expr {$vss_rdb - 0.5}] [expr {$x_rdbv + 0.3}] $v2
 
     # Cap array: Cc over the g2 vertical, then Cr2 and Cv2
-    set top [expr {$at2}]
-    set grid [expr {$top + 7.3}]
+    set grid [expr {$v2 + 5.4}]
     set strap [expr {$grid - 2.1}]
     lassign [list [expr {$grid - 3.4}] [expr {$grid - 4.6}]] t_ics t_vcas
     set x0 [expr {$x_g2 - $w / 2.0 + 2.0}]
@@ -723,20 +1041,18 @@ proc draw_cs_stage {} {
     cap_strap Cr2 [dict get $groups Cr2] $s1 $s2
     cap_strap Cv2 [dict get $groups Cv2] $s1 $s2
 
-    # ics: replica gate slot, Cr2 and the far head of Rg2
+    # ics: replica gate slot, Cr2, the far end of Rg2 and the gate
     set x_cr [lindex [dict get $groups Cr2] 0]
     set x_cv [lindex [dict get $groups Cv2] 0]
-    wire m2 [expr {min($slot_right, $x_cr, $x_ics)}] $t_ics [expr {max($slot_right, $x_cr, $x_ics)}] $t_ics 0.6
-    set x_drop $x_cr
-    foreach x [list $slot_right $x_ics] {
-        if {abs($x - $x_cr) < 1.0} {set x_drop $x}
-    }
-    strap_drop $x_drop $strap $t_ics
+    lassign [res_via csRg 0 1] x_ics hy
+    wire m2 [expr {min($slot_right, $x_cr, $x_ics, $x_tgi)}] $t_ics [expr {max($slot_right, $x_cr, $x_ics)}] $t_ics 0.6
+    strap_drop $x_cr $strap $t_ics
     stack $slot_right $t_ics 2 3
     wire m3 $slot_right [dict get $rows exit] $slot_right $t_ics
-    lassign [res_via csRg 0 1] hx hy
-    stack $hx $t_ics 2 3
-    wire m3 $hx $hy $hx $t_ics
+    stack $x_ics $t_ics 2 3
+    wire m3 $x_ics $hy $x_ics $t_ics
+    stack $x_tgi $t_ics 2 3
+    wire m3 $x_tgi [expr {$y_tg - 0.5}] $x_tgi $t_ics
 
     # vcas: Cv2 to row B gate track
     wire m2 [expr {min($x_cv, $x_vcas)}] $t_vcas [expr {max($x_cv, $x_vcas)}] $t_vcas 0.6
@@ -745,21 +1061,23 @@ proc draw_cs_stage {} {
     rect m1 [dict get $rows B right] $bt1 $x_vcas $bt2
     drop $x_vcas $t_vcas $tb 1
 
-    # g2: coupling bottom plates, row A gate track and the near head of Rg2
+    # g2: coupling bottom plates, row A gate track, the near end of Rg2
     set ta [expr {($at1 + $at2) / 2}]
     rect m1 $x_g2 $at1 [dict get $rows A left] $at2
-    lassign [res_via csRg 0 -1] hx hy
+    res_via csRg 0 -1
     stack $x_g2 $ta 1 3
-    wire m3 $x_g2 [expr {$grid + 1.0}] $x_g2 $hy
-    wire m3 $x_g2 $hy $hx $hy
+    wire m3 $x_g2 [expr {$grid + 1.0}] $x_g2 $ta
 
-    # Cap bottom plates to the base rail
-    set x_sheet $x_vss
-    stack $x_sheet $base 1 3
-    wire m3 $x_sheet $base $x_sheet [expr {$grid + 1.0}]
+    # Cap bottom plates to the Rg2 rail
+    set x_sheet [expr {[lindex $vss_columns end] + $w / 4.0}]
+    stack $x_sheet $vm 1 3
+    wire m3 $x_sheet $vm $x_sheet [expr {$grid + 1.0}]
 
-    # Output bus below Rg2
-    set bus [expr {$y_rg - $across - 1.5}]
+    # Base rail out to Csb
+    rect m1 [expr {$x_link - 0.3}] $base1 [expr {$x_csbv + 0.5}] $base2
+
+    # Output bus under row B
+    set bus [expr {$base1 - 2.0}]
     set outs [output_bus cs $rows $bus]
 
     # Ports
@@ -767,230 +1085,207 @@ proc draw_cs_stage {} {
     pin cs_stage cs_out m2 [lindex $outs 0] $bus
     pin cs_stage ics m2 $x_cr $t_ics
     pin cs_stage vcas m2 $x_cv $t_vcas
-    pin cs_stage vss m1 $x_vss $base
+    pin cs_stage vss m1 $x_link $base
+    pin cs_stage vdd m3 $x_vdd $rm
+    pin cs_stage vbleed m1 {*}$track(D)
+    pin cs_stage vbleed_cas m1 {*}$track(C)
+    pin cs_stage bypass m1 [expr {$x_n - [lindex $dev(csMYgn) 7] - 0.55}] $y_join
+    pin cs_stage bypass_n m1 [expr {$x_p - [lindex $dev(csMYgp) 7] - 0.55}] $y_join
     set pins(cs_stage,grid) $grid
     set pins(cs_stage,strap) $strap
     set pins(cs_stage,first) [expr {[lindex [dict get $groups Cc] 0] - $w / 2.0 - 0.93}]
     set pins(cs_stage,bus) [list $bus [lindex $outs 0] [lindex $outs end]]
-    set pins(cs_stage,base) [list $base [expr {$x_g2 - 1.5}] $x_vss]
+    set pins(cs_stage,base) [list $base $x_link [expr {$x_csbv + 0.5}]]
 }
 
-# Load resistors, range switches and the range pin filter
+# Load units, range switches and the range pin filter
 proc draw_load_switch {} {
-    global cap res fet rdev dev pins gap_dummy
+    global cap res fet rdev dev pins load
     load load_switch
-    lassign $res(R1) n1 rw rl
+    lassign $res(RL) n rw rl
     set pitch [expr {$rw + 0.48}]
 
-    # Unit order: cg_out units spread evenly among cs_out units, dummies at both ends
-    foreach array {ldA ldB ldC} keys {{R1 R2} {R1L {}} {{} R2L}} {
-        lassign $keys k1 k2
-        set n1 [expr {$k1 eq "" ? 0 : [lindex $res($k1) 0]}]
-        set total [expr {$n1 + ($k2 eq "" ? 0 : [lindex $res($k2) 0])}]
-        set order [lrepeat $total 2]
-        for {set i 0} {$i < $n1} {incr i} {
-            lset order [expr {int(round(($i + 0.5) * $total / double($n1) - 0.5))}] 1
-        }
-        set roles($array) [concat d $order d]
-        set count($array) [llength $roles($array)]
-        set half($array) [expr {($count($array) * $rw + ($count($array) - 1) * 0.48) / 2.0 + 0.65}]
-        set ones($array) [lsearch -all $roles($array) 1]
-        set twos($array) [lsearch -all $roles($array) 2]
-    }
-
-    # Main loads on the left, then the common-gate low-range branch (ldB) and
-    # the common-source one (ldC). The common-gate output runs along the top and
-    # the common-source output along the bottom, both outside the guard rings,
-    # because side by side the two antiphase tracks couple about 20 fF. The
-    # branches sit in arrays of their own so that neither switch node runs
-    # beside the other stage's output.
-    set ry [expr {$rl / 2.0 + 2.73}]
-    set xb [expr {$half(ldA) + 2.0 + $half(ldB)}]
-    set xc [expr {$xb + $half(ldB) + 2.0 + $half(ldC)}]
-    set x_gap [expr {$xb + $half(ldB) + 1.0}]
-    resistor ldA R1 0 0 0 $count(ldA)
-    resistor ldB R1 $xb 0 0 $count(ldB)
-    resistor ldC R1 $xc 0 0 $count(ldC)
-    set inner [expr {$rl / 2.0 + 0.05}]
-    set outer_top [expr {$ry + 0.5}]
-    set outer_bottom [expr {$ry + 1.3}]
-
-    foreach array {ldA ldB ldC} {
-        for {set i 0} {$i < $count($array)} {incr i} {
-            set role [lindex $roles($array) $i]
-            if {$role eq "d"} {
-                res_ground $array $i 1
-                res_ground $array $i -1
-                continue
-            }
-            lassign [head $array $i 1] hx
-            foreach end {1 -1} {
-                if {($role == 1) == ($end == 1)} {
-                    set outer [expr {$end == 1 ? $outer_top : $outer_bottom}]
-                    set y1 [expr {$end * ($rl / 2.0 + 1.3)}]
-                    set y2 [expr {$end * ($rl / 2.0 + 1.56)}]
-                    rect m2 [expr {$hx - 0.3}] [expr {$end * ($rl / 2.0 + 1.2)}] [expr {$hx + 0.3}] [expr {$end * ($outer + 0.45)}]
-                } else {
-                    set y1 [expr {$end * ($inner + 0.095)}]
-                    set y2 [expr {$end * ($inner + 0.355)}]
-                }
-                cut 1 [expr {$hx - 0.4}] [expr {min($y1, $y2)}] [expr {$hx + 0.4}] [expr {max($y1, $y2)}]
-            }
+    # Unit order: each part spread evenly along one array, dummies at both ends
+    set keys {}
+    foreach part {R1A R1B R2A R2B} {
+        for {set i 0} {$i < $load($part)} {incr i} {
+            lappend keys [list [expr {($i + 0.5) / $load($part)}] $part]
         }
     }
-    track 1 $outer_top [list ldA [lindex $ones(ldA) 0]] [list ldB [lindex $ones(ldB) end]]
-    track -1 $outer_bottom [list ldA [lindex $twos(ldA) 0]] [list ldC [lindex $twos(ldC) end]]
-    foreach array {ldA ldC} {
-        track 1 $inner [list $array [lindex $twos($array) 0]] [list $array [lindex $twos($array) end]]
+    set roles [concat d [lmap key [lsort -real -index 0 $keys] {lindex $key 1}] d]
+    set count [llength $roles]
+    resistor ld RL 0 0 0 $count
+    lassign [res_ring ld] hx ry
+
+    # Tracks: outputs and vdd above the array, cg_out outermost with vdd
+    # between the two outputs; the taps below
+    set ys(cs_out) [expr {$ry + 0.75}]
+    set ys(vdd) [expr {$ry + 1.75}]
+    set ys(cg_out) [expr {$ry + 2.75}]
+    set ys(t2) [expr {-$ry - 0.75}]
+    set ys(t1) [expr {-$ry - 1.75}]
+    array set nets {
+        R1A {vdd t1} R1B {cg_out t1} R2A {vdd t2} R2B {cs_out t2}
     }
-    foreach array {ldA ldB} {
-        track -1 $inner [list $array [lindex $ones($array) 0]] [list $array [lindex $ones($array) end]]
+    foreach net [array names ys] {
+        set xs($net) {}
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set role [lindex $roles $i]
+        if {$role eq "d"} {
+            res_ground ld $i 1
+            res_ground ld $i -1
+            continue
+        }
+        foreach end {1 -1} net $nets($role) {
+            lassign [res_via ld $i $end] x y
+            stack $x $ys($net) 2 3
+            wire m3 $x $y $x $ys($net)
+            lappend xs($net) $x
+        }
+    }
+    foreach net [array names ys] {
+        set x1 [tcl::mathfunc::min {*}$xs($net)]
+        set x2 [tcl::mathfunc::max {*}$xs($net)]
+        if {$net eq "vdd"} {set x1 [expr {-$hx - 1.6}]}
+        wire m2 $x1 $ys($net) $x2 $ys($net) 0.45
+        set spans($net) [list $x1 $x2]
     }
 
-    # Main loads' vdd ends out to the left
-    set x_vdd [expr {-$half(ldA) - 1.0}]
-    lassign [head ldA [lindex $twos(ldA) 0] 1] x1
-    lassign [head ldA [lindex $ones(ldA) 0] 1] x2
-    rect m2 [expr {$x_vdd - 0.3}] $inner $x1 [expr {$inner + 0.45}]
-    rect m2 [expr {$x_vdd - 0.3}] [expr {-$inner - 0.45}] $x2 [expr {-$inner}]
+    # vss on the array's lower ring, out to the left
+    set x_vss [expr {-$hx - 2.5}]
+    set s1 [expr {-$ry - 0.5}]
+    set s2 [expr {-$ry + 0.2}]
+    res_tie ld $s1
+    rect m1 [expr {$x_vss - 0.4}] $s1 [expr {-$hx + 0.2}] $s2
 
-    # Common-source output enters between the two branch arrays, clear of the
-    # common-gate track
-    set y_entry [expr {$outer_top + 1.5}]
-    stack $x_gap [expr {-$outer_bottom - 0.225}] 2 3
-    wire m3 $x_gap [expr {-$outer_bottom - 0.225}] $x_gap $y_entry
-    set vss1 [expr {-$ry - 0.6}]
-    set vss2 [expr {-$ry + 0.2}]
-    res_tie ldA $vss1
-    res_tie ldB $vss1
-    res_tie ldC $vss1
-    lassign [head ldA 0 -1] xa0
-    lassign [head ldC 0 -1] xc0
-
-    # Range switches each under its own branch, bottom edges aligned, drains up
-    # to the branch tracks between two resistor heads. MS1 sits below the middle
-    # of ldB and MS2 below the left end of ldC.
+    # Range switches under the array, each drain barred up to its tap between
+    # two units, sources up to a vdd rail over their rings
     lassign $fet(MS2) nf2 sw sl
-    lassign $fet(MS1) nf1 sw1
+    lassign $fet(MS1) nf1 sw1 sl1
     set h2 [half_width $nf2 $sl]
-    set h1 [half_width $nf1 $sl]
+    set h1 [half_width $nf1 $sl1]
+    set v2 [expr {$ys(t1) - 0.85}]
+    set v1 [expr {$v2 - 0.8}]
     set sry [expr {$sw / 2.0 + 0.915}]
-    set ys [expr {$vss1 - 2.7 - $sry}]
-    set xs2 [expr {$xc0 + $h2}]
-    set xs1 $xb
-    set slot [expr {round(($xs2 - $xc0) / $pitch - 0.5)}]
-    set drops [list [expr {$xc0 + ($slot + 0.5) * $pitch}] $xs1]
-    mos ldMS2 pfet $xs2 $ys $nf2 $sw $sl
-    mos ldMS1 pfet $xs1 [expr {$ys - ($sw - $sw1) / 2.0}] $nf1 $sw1 $sl
-
-    # Bridge the two switch wells across the gap between them
-    rect nwell [expr {$xs2 - $h2 - 0.18}] [expr {$ys - $sry - 0.18}] [expr {$xs1 + $h1 + 0.18}] [expr {$ys + $sry + 0.18}]
-    set u1 [expr {$sw / 2.0 - 1.3}]
-    set u2 [expr {$sw / 2.0 - 0.2}]
-    foreach name {ldMS2 ldMS1} band [list $inner [expr {-$inner - 0.45}]] x $drops {
-        lassign $dev($name) type xd yd nf wd
-        set d1 [expr {$wd / 2.0 - 1.3}]
-        set d2 [expr {$wd / 2.0 - 0.2}]
-        columns $name 1 $d1 $d2
-        columns $name 0 [expr {-$d2}] [expr {-$d1}]
+    set y_s [expr {$v1 - 0.5 - $sry}]
+    set xs2 [expr {-1.6 - $h1}]
+    set xs1 [expr {$xs2 + $h2 + 3.2 + $h1}]
+    mos ldMS2 pfet $xs2 $y_s $nf2 $sw $sl
+    mos ldMS1 pfet $xs1 [expr {$y_s + ($sw1 - $sw) / 2.0}] $nf1 $sw1 $sl1
+    well ldMS2 ldMS1
+    set x_vdd [expr {-$hx - 1.3}]
+    set gy [expr {$y_s - $sry - 0.9}]
+    foreach name {ldMS2 ldMS1} tap {t2 t1} {
+        lassign $dev($name) type x y nf w l p rx
+        set u1 [expr {$w / 2.0 - 1.3}]
+        set u2 [expr {$w / 2.0 - 0.2}]
+        columns $name 0 $u1 $u2
+        columns $name 1 [expr {-$u2}] [expr {-$u1}]
         set first [expr {[column $name 0] - 0.2}]
         set last [expr {[column $name $nf] + 0.2}]
-        rect m2 $first [expr {$yd + $d1}] $last [expr {$yd + $d2}]
-        set from [expr {$band + 0.225}]
-        set to [expr {$yd + ($d1 + $d2) / 2}]
-        stack $x $from 2 3
-        stack $x $to 2 3
-        wire m3 $x $from $x $to
+        rect m2 $first [expr {$y + $u1}] $last [expr {$y + $u2}]
+        rect m2 $first [expr {$y - $u2}] $last [expr {$y - $u1}]
+        tie $name $v2
+        foreach k [list 0 $nf] {
+            set xk [column $name $k]
+            stack $xk [expr {($v1 + $v2) / 2}] 1 2
+            wire m2 $xk [expr {$y + $u1}] $xk [expr {($v1 + $v2) / 2}] 0.4
+        }
+        set bars {}
+        for {set k [expr {int(ceil(($x - $rx + 1.0) / $pitch))}]} {$k * $pitch < $x + $rx - 1.0} {incr k 2} {
+            lappend bars [expr {$k * $pitch}]
+        }
+        foreach xb $bars {
+            set band [expr {$y - ($u1 + $u2) / 2}]
+            stack $xb $band 2 3
+            stack $xb $ys($tap) 2 3
+            wire m3 $xb $band $xb $ys($tap)
+        }
+        set join [expr {$x - $rx - 0.55}]
+        gate $name $join $gy
+        rect m1 [expr {$join - 0.15}] [expr {$y - $w / 2.0 - 0.435}] [expr {$join + 0.15}] [expr {$y + $w / 2.0 + 0.435}]
     }
-    set vdd_x [expr {$xs2 + $h2 + 1.0}]
-    rect m2 [expr {[column ldMS1 0] - 0.2}] [expr {$ys - $u2}] [expr {$vdd_x + 0.3}] [expr {$ys - $u1}]
-    set track [expr {$ys + $sry + 0.55}]
-    foreach name {ldMS2 ldMS1} {
-        lassign $dev($name) type x yy nf w l p rx
-        gate $name [expr {$x - $rx - 0.55}] [expr {$track + 0.2}]
-    }
-    set vdd1 [expr {$ys - $sry - 0.6}]
-    rect m1 [expr {$xs1 - $h1}] $vdd1 [expr {$vdd_x + 0.3}] [expr {$vdd1 + 0.8}]
-    tie ldMS2 $vdd1
-    tie ldMS1 $vdd1
-    stack $vdd_x [expr {$vdd1 + 0.4}] 1 2
-    wire m2 $vdd_x [expr {$vdd1 + 0.4}] $vdd_x [expr {$ys - ($u1 + $u2) / 2}] 0.6
+    rect m1 [expr {$x_vdd - 0.3}] $v1 [expr {$xs1 + $h1}] $v2
 
-    # Pin filter capacitor to the right, bottom plate on vdd
-    lassign $cap(Cf) cu cw cl
-    set xcf [expr {$xc + $half(ldC) + 2.0 + $cw / 2.0 + 0.93}]
-    set ycf [expr {$ry - $cl / 2.0 - 0.2}]
-    place ldCf sky130_fd_pr__cap_mim_m3_1 $xcf $ycf 0 w $cw l $cl
-    set y_cf [expr {$ycf - $cl / 2.0 - 2.5}]
-    rect m4 [expr {$xcf - 1.0}] [expr {$y_cf - 0.3}] [expr {$xcf + 1.0}] [expr {$ycf - $cl / 2.0 + 0.5}]
-    stack $xcf $y_cf 1 4
+    # vdd rail up to the vdd track at the left end
+    stack $x_vdd [expr {($v1 + $v2) / 2}] 1 3
+    stack $x_vdd $ys(vdd) 2 3
+    wire m3 $x_vdd [expr {($v1 + $v2) / 2}] $x_vdd $ys(vdd)
 
-    # Pull-up beside Cf
+    # Pull-up right of the array, its well on a vdd piece below it
     lassign $fet(MPU) pnf pw pl
     set ph [half_width $pnf $pl]
     set pry [expr {$pw / 2.0 + 0.915}]
-    set xpu [expr {$xcf + $cw / 2.0 + 0.93 + 2.0 + $ph}]
-    mos ldMPU pfet $xpu $ys $pnf $pw $pl
+    set x_pu [expr {$hx + 3.0 + $ph}]
+    set y_pu [expr {$gy + 0.8 + 0.6 + $pry}]
+    mos ldMPU pfet $x_pu $y_pu $pnf $pw $pl
+    set p1 [expr {$y_pu - $pry - 0.6 - 0.4}]
+    set p2 [expr {$p1 + 0.8}]
     set c0 [column ldMPU 0]
     set c1 [column ldMPU 1]
+    rect m1 [expr {$c0 - 0.3}] $p1 [expr {$x_pu + $ph + 1.2}] $p2
+    tie ldMPU $p1
     foreach c [list $c0 $c1] {
-        rect m1 [expr {$c - 0.13}] [expr {$ys - 0.21}] [expr {$c + 0.13}] [expr {$ys + 0.21}]
-        cut 1 [expr {$c - 0.13}] [expr {$ys - 0.13}] [expr {$c + 0.13}] [expr {$ys + 0.13}]
+        rect m1 [expr {$c - 0.13}] [expr {$y_pu - 0.21}] [expr {$c + 0.13}] [expr {$y_pu + 0.21}]
+        cut 1 [expr {$c - 0.13}] [expr {$y_pu - 0.13}] [expr {$c + 0.13}] [expr {$y_pu + 0.13}]
     }
-    set ypg [expr {$ys + $pw / 2.0 + 0.205}]
-    rect m1 [expr {$xpu - 0.2}] $ypg [expr {$xpu + 0.2}] [expr {$ypg + 0.5}]
-    stack $xpu [expr {$ypg + 0.3}] 1 2
-    set ypt [expr {$ys - $pry - 0.6}]
-    tie ldMPU $ypt
+    stack $c0 [expr {($p1 + $p2) / 2}] 1 2
+    wire m2 $c0 $y_pu $c0 [expr {($p1 + $p2) / 2}]
+    set x_pv [expr {$x_pu + $ph + 0.8}]
+    stack $x_pv [expr {($p1 + $p2) / 2}] 1 2
+    stack $x_pv [expr {($v1 + $v2) / 2}] 1 2
+    wire m2 $x_pv [expr {($p1 + $p2) / 2}] $x_pv [expr {($v1 + $v2) / 2}]
+    rect m1 [expr {$xs1 + $h1}] $v1 [expr {$x_pv + 0.3}] $v2
 
-    # Gate node: switch gates, Cf, pull-up drain
-    rect m1 [expr {$xs1 - $h1 - 0.7}] [expr {$track - 0.2}] [expr {$c1 + 0.2}] [expr {$track + 0.2}]
-    wire m1 $xcf $track $xcf $y_cf 0.4
-    stack $c1 $track 1 2
-    wire m2 $c1 $ys $c1 $track
+    # Pull-up gate to the vss rail, drain to the gate track
+    set ypg [expr {$y_pu + $pw / 2.0 + 0.205}]
+    rect m1 [expr {$x_pu - 0.2}] $ypg [expr {$x_pu + 0.2}] [expr {$ypg + 0.5}]
+    stack $x_pu [expr {$ypg + 0.3}] 1 2
+    rect m1 [expr {-$hx + 0.2}] $s1 [expr {$x_pu + 0.4}] $s2
+    stack $x_pu [expr {($s1 + $s2) / 2}] 1 2
+    wire m2 $x_pu [expr {$ypg + 0.3}] $x_pu [expr {($s1 + $s2) / 2}]
 
-    # vss rail above the switches, out to the pull-up gate
-    rect m1 [expr {-$half(ldA)}] $vss1 [expr {$xpu + 0.4}] $vss2
-    stack $xpu [expr {($vss1 + $vss2) / 2}] 1 2
-    wire m2 $xpu [expr {$ypg + 0.3}] $xpu [expr {($vss1 + $vss2) / 2}]
+    # Pin filter capacitor right of the pull-up, bottom plate on vdd
+    lassign $cap(Cf) cu cw cl
+    set x_cf [expr {$x_pu + $ph + 2.5 + $cw / 2.0 + 0.2}]
+    set y_cf [expr {$gy + 2.0 + $cl / 2.0 + 0.2}]
+    mim ldCf Cf $x_cf $y_cf
+    set x_cfb [expr {$x_cf + $cw / 2.0 + 0.9}]
+    rect m1 $x_pv $v1 [expr {$x_cfb + 0.3}] $v2
+    stack $x_cfb [expr {($v1 + $v2) / 2}] 1 3
 
-    # Buses along the bottom
-    set vdd_bus [expr {min($vdd1, $y_cf, $ypt) - 1.5}]
-    set vss_bus [expr {$vdd_bus - 1.5}]
-    set xmin [expr {$x_vdd - 0.5}]
-    set xmax [expr {$xpu + $ph}]
-    wire m2 $xmin $vdd_bus $xmax $vdd_bus 0.8
-    wire m2 $xmin $vss_bus $xmax $vss_bus 0.8
-    wire m2 $vdd_x [expr {$vdd1 + 0.4}] $vdd_x $vdd_bus 0.6
-    stack $c0 [expr {$ypt + 0.4}] 1 2
-    wire m2 $c0 $ys $c0 $vdd_bus 0.4
-    set xcb [expr {$xcf + $cw / 2.0 - 1.0}]
-    stack $xcb $vdd_bus 2 3
-    wire m3 $xcb $vdd_bus $xcb [expr {$ycf - $cl / 2.0 + 0.5}] 0.6
-    wire m2 $x_vdd [expr {$inner + 0.225}] $x_vdd $vdd_bus 0.6
-    wire m1 [expr {-$half(ldA) + 1.0}] $vss1 [expr {-$half(ldA) + 1.0}] $vss_bus 0.6
-    stack [expr {-$half(ldA) + 1.0}] $vss_bus 1 2
+    # Gate track: switch gates, pull-up drain, Cf top plate
+    rect m1 [expr {[lindex $dev(ldMS2) 1] - $h2 - 0.9}] [expr {$gy - 0.2}] [expr {$x_cf + 0.5}] [expr {$gy + 0.2}]
+    stack $c1 $gy 1 2
+    wire m2 $c1 $y_pu $c1 $gy
+    stack $x_cf $gy 1 4
+    wire m4 $x_cf $gy $x_cf $y_cf 1.0
 
-    # Pin filter resistor below the buses, its gate end under Cf
+    # Pin filter resistor under the gate track, on a vss rail of its own
     lassign $res(Rf) n fw fl
     set across [expr {$fw / 2.0 + 0.65}]
-    set yrf [expr {$vss_bus - 1.0 - $across}]
-    resistor ldRf Rf [expr {$xcf - $fl / 2.0 - 1.0}] $yrf 1
-    res_tie ldRf $vss_bus
-    stack [expr {$xcf - $fl / 2.0 - 1.0}] $vss_bus 1 2
-    lassign [res_via ldRf 0 1] hx hy
-    wire m3 $hx $hy $hx $y_cf
-    lassign [res_via ldRf 0 -1 2] hx hy
+    set y_rf [expr {$gy - 0.2 - 0.8 - $across}]
+    set x_rf [expr {$x_cf - $fl / 2.0 - 1.0}]
+    resistor ldRf Rf $x_rf $y_rf 1
+    set b2 [expr {$y_rf - $across - 0.5}]
+    set b1 [expr {$b2 - 0.8}]
+    rect m1 [expr {$x_vss - 0.4}] $b1 [expr {$x_rf + $fl / 2.0 + 2.73}] $b2
+    res_tie ldRf $b1
+    lassign [head ldRf 0 1] hx_rf hy_rf
+    rect m1 [expr {$hx_rf - 0.2}] $hy_rf [expr {$hx_rf + 0.2}] $gy
+    lassign [res_via ldRf 0 -1 2] x_range y_range
+    stack $x_vss [expr {($s1 + $s2) / 2}] 1 3
+    stack $x_vss [expr {($b1 + $b2) / 2}] 1 3
+    wire m3 $x_vss [expr {($s1 + $s2) / 2}] $x_vss [expr {($b1 + $b2) / 2}]
 
-    pin load_switch range m2 $hx $hy
-    lassign [head ldA [lindex $ones(ldA) 0] 1] x1
-    lassign [head ldB [lindex $ones(ldB) end] 1] x2
-    pin load_switch cg_out m2 $x1 [expr {$outer_top + 0.225}]
-    pin load_switch cs_out m2 $x_gap [expr {-$outer_bottom - 0.225}]
-    pin load_switch vdd m2 $xmin $vdd_bus
-    pin load_switch vss m2 $xmin $vss_bus
-    set pins(load_switch,cg_out) [list [expr {$outer_top + 0.225}] [expr {$x1 - 0.4}] [expr {$x2 + 0.4}]]
-    set pins(load_switch,cs_entry) [list $x_gap $y_entry]
+    pin load_switch range m2 $x_range $y_range
+    pin load_switch cg_out m2 [lindex $spans(cg_out) 0] $ys(cg_out)
+    pin load_switch cs_out m2 [lindex $spans(cs_out) 1] $ys(cs_out)
+    pin load_switch vdd m2 $x_vdd $ys(vdd)
+    pin load_switch vss m1 $x_vss [expr {($s1 + $s2) / 2}]
+    set pins(load_switch,tracks) [list $ys(cs_out) $ys(vdd) $ys(cg_out) $pitch]
+    set pins(load_switch,spans) [list $spans(cs_out) $spans(vdd) $spans(cg_out)]
 }
 
 # Bounding box of a cell in um
@@ -1007,6 +1302,11 @@ proc instance {cell name x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
+}
+
+# Nearest gap between two load units, where no unit's contact rises
+proc between {x centre pitch} {
+    expr {$centre + round(($x - $centre) / $pitch) * $pitch}
 }
 
 # Core: the common-gate stage on the left, the common-source stage to its
@@ -1026,41 +1326,68 @@ proc draw_core {} {
     set cs_bus [expr {$cs_bus + $cs_y}]
     set x_cg_out $cg_out1
     set x_cs_out [expr {$cs_out0 + $cs_x}]
-    lassign $pins(load_switch,cs_entry) x_gap y_entry
-    set ld_x [expr {min($x_cs_out - $x_gap, [lindex $cs 2] + $cs_x - [lindex $ld 2])}]
     set bottom [expr {min([lindex $cg 1], [lindex $cs 1] + $cs_y)}]
-    set ld_y [expr {$bottom - 4.0 - [lindex $ld 3]}]
+    set y_bp [expr {$bottom - 1.2}]
+    set y_jog [expr {$bottom - 2.4}]
+    lassign $pins(load_switch,tracks) t_cs t_vdd t_cg pitch
+    set ld_x [expr {($x_cg_out + $x_cs_out) / 2.0}]
+    set ld_y [expr {$bottom - 3.6 - $t_cg - 0.225}]
     instance cg_stage cg 0 0
     instance cs_stage cs $cs_x $cs_y
     instance load_switch load $ld_x $ld_y
+    set t_cs [expr {$t_cs + $ld_y}]
+    set t_vdd [expr {$t_vdd + $ld_y}]
+    set t_cg [expr {$t_cg + $ld_y}]
 
     # x: input capacitor strap to the coupling capacitor strap
     set strap $pins(cg_stage,strap)
     set edge $pins(cg_stage,edge)
     rect m4 [expr {$edge - 4.0}] [expr {$strap - 0.3}] [expr {$edge + 5.0}] [expr {$strap + 0.3}]
 
-    # Stage outputs down to the load
-    lassign $pins(load_switch,cg_out) t_cg x1 x2
-    set t_cg [expr {$t_cg + $ld_y}]
-    set x_land [expr {min(max($x_cg_out, $x1 + $ld_x), $x2 + $ld_x)}]
+    # Stage outputs straight down to their load tracks
     stack $x_cg_out $cg_bus 2 3
     stack $x_cg_out $t_cg 2 3
     wire m3 $x_cg_out $cg_bus $x_cg_out $t_cg
-    wire m2 $x_cg_out $t_cg $x_land $t_cg 0.45
-    set jog [expr {$y_entry + $ld_y + 1.0}]
-    set x_entry [expr {$x_gap + $ld_x}]
-    stack $x_cs_out $cs_bus 2 3
-    stack $x_cs_out $jog 2 3
-    stack $x_entry $jog 2 3
-    wire m3 $x_cs_out $cs_bus $x_cs_out $jog
-    wire m2 $x_cs_out $jog $x_entry $jog 0.45
-    wire m3 $x_entry $jog $x_entry [expr {$y_entry + $ld_y}]
+    set x_drop [between $x_cs_out $ld_x $pitch]
+    if {abs($x_drop - $x_cs_out) < 1.0} {
+        set x_drop [expr {$x_drop + ($x_drop < $x_cs_out ? -$pitch : $pitch)}]
+    }
+    wire m2 $x_cs_out $cs_bus $x_drop $cs_bus 0.8
+    stack $x_drop $cs_bus 2 3
+    stack $x_drop $t_cs 2 3
+    wire m3 $x_drop $cs_bus $x_drop $t_cs
 
-    # vss: stage base rails to each other and to the load's bus
+    # vdd: both stages down to the load's vdd track
+    lassign $pins(cg_stage,vdd) layer x y
+    set x_cgv [between [expr {$x - 0.8}] $ld_x $pitch]
+    if {abs($x_cgv - $x) < 1.0} {set x_cgv [expr {$x_cgv - $pitch}]}
+    if {abs($x_cgv - $x_cg_out) < 1.0} {set x_cgv [expr {$x_cgv - 2 * $pitch}]}
+    wire m2 $x_cgv $y $x $y 0.6
+    stack $x_cgv $y 2 3
+    stack $x_cgv $t_vdd 2 3
+    wire m3 $x_cgv $y $x_cgv $t_vdd
+    lassign $pins(cs_stage,vdd) layer x y
+    set x [expr {$x + $cs_x}]
+    set y [expr {$y + $cs_y}]
+    lassign [lindex $pins(load_switch,spans) 1] v1 v2
+    set x_csv $x
+    if {$x < $ld_x + $v2 + 1.0} {
+        set x_csv [between $x $ld_x $pitch]
+        stack $x $y_jog 2 3
+        wire m2 $x $y_jog $x_csv $y_jog 0.6
+        stack $x_csv $y_jog 2 3
+    } else {
+        wire m2 [expr {$ld_x + $v2}] $t_vdd $x $t_vdd 0.45
+    }
+    wire m3 $x $y $x [expr {$x_csv == $x ? $t_vdd : $y_jog}]
+    wire m3 $x_csv $y_jog $x_csv $t_vdd
+    stack $x_csv $t_vdd 2 3
+
+    # vss: stage base rails to each other and to the load's vss rail
     lassign $pins(cg_stage,base) cg_base cg_left cg_right
     lassign $pins(cs_stage,base) cs_base cs_left cs_right
     set cs_base [expr {$cs_base + $cs_y}]
-    set cs_left [expr {$cs_left + $cs_x + 0.5}]
+    set cs_left [expr {$cs_left + $cs_x}]
     stack [expr {$cg_right - 0.5}] $cg_base 1 2
     stack $cs_left $cs_base 1 2
     wire m2 [expr {$cg_right - 0.5}] $cg_base $cs_left $cg_base
@@ -1072,12 +1399,28 @@ proc draw_core {} {
     stack $x_vss $cg_base 1 3
     stack $x_vss $vy 2 3
     wire m3 $x_vss $cg_base $x_vss $vy
+    stack $vx $vy 1 2
     wire m2 $x_vss $vy $vx $vy 0.8
+
+    # bypass_n: the common-gate switch under both stages to the gate pair
+    lassign $pins(cg_stage,bypass_n) layer x1 y1
+    lassign $pins(cs_stage,bypass_n) layer x2 y2
+    set x2 [expr {$x2 + $cs_x}]
+    set y2 [expr {$y2 + $cs_y}]
+    stack $x1 $y1 1 3
+    stack $x1 $y_bp 2 3
+    wire m3 $x1 $y1 $x1 $y_bp
+    wire m2 $x1 $y_bp $x2 $y_bp 0.4
+    stack $x2 $y_bp 2 3
+    stack $x2 $y2 1 3
+    wire m3 $x2 $y_bp $x2 $y2
 
     # Ports
     foreach {cell name port dx dy} [list \
         cg_stage rfin rfin 0 0 cg_stage x x 0 0 cg_stage icg icg 0 0 cg_stage vcas vcas_cg 0 0 \
         cs_stage ics ics $cs_x $cs_y cs_stage vcas vcas_cs $cs_x $cs_y \
+        cs_stage vbleed vbleed $cs_x $cs_y cs_stage vbleed_cas vbleed_cas $cs_x $cs_y \
+        cs_stage bypass bypass $cs_x $cs_y cs_stage bypass_n bypass_n $cs_x $cs_y \
         load_switch range range $ld_x $ld_y load_switch vdd vdd $ld_x $ld_y] {
         lassign $pins($cell,$name) layer x y
         pin senbal_core $port $layer [expr {$x + $dx}] [expr {$y + $dy}]
