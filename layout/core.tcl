@@ -132,9 +132,9 @@ proc half_width {nf l} {
 }
 
 # Record: type x y nf w l pitch ring-half-width ring-half-height
-proc mos {name type x y nf w l} {
+proc mos {name type x y nf w l args} {
     global dev
-    place $name sky130_fd_pr__${type}_01v8 $x $y 0 w $w l $l nf $nf guard 1 full_metal 1
+    place $name sky130_fd_pr__${type}_01v8 $x $y 0 w $w l $l nf $nf guard 1 full_metal 1 {*}$args
     set dev($name) [list $type $x $y $nf $w $l [pitch $nf $l] [half_width $nf $l] \
         [expr {$w / 2.0 + ($type eq "nfet" ? 0.87 : 0.915)}]]
 }
@@ -551,7 +551,7 @@ proc well {first last} {
 
 # Matched row from x0 rightwards: dummy, half, replica, half, dummy.
 # Returns the centre line of the right dummy's ring.
-proc matched_row {prefix type x0 y main replica} {
+proc matched_row {prefix type x0 y main replica {extra {}}} {
     global fet gap_dummy gap_replica
     lassign $fet($main) nf w l
     lassign $fet($replica) rnf rw rl
@@ -565,11 +565,11 @@ proc matched_row {prefix type x0 y main replica} {
     set xr [expr {$xa + $ha + $gap_replica + $hr}]
     set xb [expr {$xr + $hr + $gap_replica + $hb}]
     set xd2 [expr {$xb + $hb + $gap_dummy + $hd}]
-    mos ${prefix}d1 $type $xd1 $y 1 $w $l
-    mos ${prefix}a $type $xa $y $left $w $l
+    mos ${prefix}d1 $type $xd1 $y 1 $w $l {*}$extra
+    mos ${prefix}a $type $xa $y $left $w $l {*}$extra
     mos ${prefix}r $type $xr $y $rnf $rw $rl
-    mos ${prefix}b $type $xb $y [expr {$nf - $left}] $w $l
-    mos ${prefix}d2 $type $xd2 $y 1 $w $l
+    mos ${prefix}b $type $xb $y [expr {$nf - $left}] $w $l {*}$extra
+    mos ${prefix}d2 $type $xd2 $y 1 $w $l {*}$extra
     dummy ${prefix}d1
     dummy ${prefix}d2
     expr {$xd2 + $hd}
@@ -820,7 +820,11 @@ proc draw_cs_stage {} {
     lassign $fet(MB) dnf dw
     set yc [expr {$yb + ($bw - $cw) / 2.0}]
     set yd [expr {$yc + ($dw - $cw) / 2.0}]
-    set c_end [matched_row csC pfet [expr {$x_vcas + 1.5}] $yc MBC MBRC]
+    # MBC carries metal1 only over its band ends: its drain and source strips
+    # then run side by side on local interconnect alone, which takes most of
+    # their coupling off d2, at a few tens of mV of strip drop at its current
+    set cover [expr {int(ceil(140.0 / $cw)) + 2}]
+    set c_end [matched_row csC pfet [expr {$x_vcas + 1.5}] $yc MBC MBRC [list viadrn +$cover viasrc -$cover]]
     set d_end [matched_row csD pfet [expr {$c_end + $gap_replica}] $yd MB MBR]
     well csCd1 csCa
     well csCb csCd2
@@ -1120,8 +1124,8 @@ proc draw_load_switch {} {
     # Tracks: outputs and vdd above the array, cg_out outermost with vdd
     # between the two outputs; the taps below
     set ys(cs_out) [expr {$ry + 0.75}]
-    set ys(vdd) [expr {$ry + 1.75}]
-    set ys(cg_out) [expr {$ry + 2.75}]
+    set ys(vdd) [expr {$ry + 2.25}]
+    set ys(cg_out) [expr {$ry + 3.75}]
     set ys(t2) [expr {-$ry - 0.75}]
     set ys(t1) [expr {-$ry - 1.75}]
     array set nets {
@@ -1148,7 +1152,7 @@ proc draw_load_switch {} {
         set x1 [tcl::mathfunc::min {*}$xs($net)]
         set x2 [tcl::mathfunc::max {*}$xs($net)]
         if {$net eq "vdd"} {set x1 [expr {-$hx - 1.6}]}
-        wire m2 $x1 $ys($net) $x2 $ys($net) 0.45
+        wire m2 $x1 $ys($net) $x2 $ys($net) [expr {$net in {cg_out cs_out} ? 0.3 : 0.45}]
         set spans($net) [list $x1 $x2]
     }
 
@@ -1331,7 +1335,7 @@ proc draw_core {} {
     set y_jog [expr {$bottom - 2.4}]
     lassign $pins(load_switch,tracks) t_cs t_vdd t_cg pitch
     set ld_x [expr {($x_cg_out + $x_cs_out) / 2.0}]
-    set ld_y [expr {$bottom - 3.6 - $t_cg - 0.225}]
+    set ld_y [expr {$bottom - 3.6 - $t_cg - 0.15}]
     instance cg_stage cg 0 0
     instance cs_stage cs $cs_x $cs_y
     instance load_switch load $ld_x $ld_y
