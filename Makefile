@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUNS ?= build/signoff
 
-.PHONY: function review layout plot model fit blocker linearity datasheet crossings followers-units test pytest signoff lock clean
+.PHONY: function review layout plot wiring model fit blocker linearity datasheet crossings followers-units test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -28,6 +28,11 @@ layout:
 # Redraw the layout plot of the documents
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/senbal_core.gds doc/core_layout.png
+
+# Print the wiring capacitance of the core nets from the extracted core of a core run
+WIRING_RUN ?= build/signoff/core
+wiring:
+	$(PYTHON) -m measure.wiring $(WIRING_RUN)
 
 # Draw the datasheet curves and write its table from the sign-off runs
 # RUNS may list several folders, and each configuration's run is taken from the first that holds it.
