@@ -1,0 +1,68 @@
+Wiring at the output and cascode nodes
+======================================
+
+The bandwidth budget holds the wiring on cg_out, cs_out, d1 and d2 to 100 fF
+together. `make wiring` (``python3 -m measure.wiring build/signoff/core``)
+reads the extracted senbal_core from a core run and sums every parasitic
+capacitor with an end on each net, and it counts a capacitor between two of the
+four nets once in the total. On a sparam run of the second-round core it reads
+220.5 fF, which is the 219 fF that the budget quotes.
+
+The redrawn core reads 265.9 fF, so the budget is missed.
+
+.. list-table:: Wiring per net, fF (extracted, make wiring)
+   :header-rows: 1
+
+   * - Drawing
+     - cg_out
+     - cs_out
+     - d1
+     - d2
+     - Together
+   * - Second-round core
+     - 28.4
+     - 91.4
+     - 42.6
+     - 101.1
+     - 220.5
+   * - First third-round drawing
+     - 39.0
+     - 91.3
+     - 39.4
+     - 188.1
+     - 310.3
+   * - MBC with metal1 at its band ends only
+     - 39.0
+     - 91.3
+     - 39.4
+     - 148.8
+     - 270.9
+   * - Output tracks of the load array narrowed and spaced
+     - 37.0
+     - 88.1
+     - 39.4
+     - 148.8
+     - 265.9
+
+Most of the figure lies inside the transistors. The kit generator draws a
+local interconnect strip and a full-length metal1 strip on every source and
+drain, and Magic extracts the coupling between neighbouring strips as wiring.
+Each generator cell extracted alone gives about 150 fF on these nets: M2 42 fF
+(d2 to vss), M2C 30 fF between d2 and cs_out and 20 fF to its gate, MBC 29 fF
+(d2 to sbc), M1 12 fF and M1C 10 fF on d1, and a few fF of source and drain to
+gate elsewhere. This part scales with the total width and does not depend on
+how the fingers are split, so it follows the sizes of the third round (M2C
+300 um and the 384 um MBC on d2). About 115 fF is routing: the strap bands and
+bars of the rows, the output buses and drops, and the tracks, contacts and
+unit heads of the load array, where both output tracks run about 125 um
+because their units are interleaved along the whole array.
+
+MBC carries about 0.1 mA per drain strip, so its metal1 now covers
+only the band end of each strip (generator coverage of 20 % anchored at the
+band), which took d2 to sbc from 67 to 30 fF at a strip drop of about 25 mV.
+The same cut is not taken on M2, M2C, M1 or M1C: at their currents the
+local-interconnect strips would drop 0.1 to 0.2 V along a finger, which the
+capacitance-only extraction would not show. Reaching 100 fF needs a
+transistor layout with less source-drain metal along the fingers (for example
+metal1 on alternate ends with metal2 straps over the fingers), or smaller
+devices on d2.
