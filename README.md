@@ -132,18 +132,28 @@ SENBAL has no pad, ESD protection or power-down mode.
 
 The core (`senbal_core`) is drawn by `layout/core.tcl` in Magic from the kit's
 device generators, with `cg_stage`, `cs_stage` and `load_switch` as subcells
-and plain drawn metal between them. Every device size is in the tables at the
-top of the script. The input capacitor columns sit next to the coupling
-capacitor column, so node x is one short metal4 strap. M1 and M2 are each split
-in two halves round their replicas M1R and M2R, with the cascodes and their
-replicas arranged the same way in the row below, and a dummy at both ends of
-every row. The load units of R1 and R2 are interleaved in one array, and the
-R1L and R2L branch units follow in two arrays of their own, each array with a
-dummy at both ends. Each range switch sits under its own branch array. The
-common-gate output runs along the top of the arrays and the common-source output
-along the bottom, because two antiphase tracks side by side couple about 20 fF.
-The separate branch arrays keep the R1L switch node away from cs_out and the R2L
-switch node away from cg_out, which would otherwise couple about 7 fF and 5 fF.
+and plain drawn metal between them. Every device size, and the number of load
+units of each part, is in the tables at the top of the script.
+
+Each stage has its input row over its cascode row. M1 and M2 are each split in
+two halves round their replicas M1R and M2R, and M1C and M2C round M1RC and
+M2RC in the row below, with a dummy at both ends of every row. The bleed sits
+to the right of the common-source rows: MBC round MBRC level with the cascode
+row, so that its drains continue the d2 band of the M2C sources, and MB round
+MBR beside it, again with dummies at both ends. MBC and MBRC each sit in their
+own n-well tied to their source, and MB and MBR in one n-well on vdd. The eight
+Rdb units and the replica's unit form one array over the bleed rows, with a
+dummy at both ends and the replica's unit over MBR. The 100 kohm gate feeds run
+along the base of the common-gate stage and over the common-source rows, with
+the start-up switches beside the gate nets. The input capacitor columns sit
+next to the coupling capacitor column, so node x is one short metal4 strap.
+
+The load network is one array of 38 equal units with a dummy at both ends, in
+which the units of R1A, R1B, R2A and R2B are each spread evenly, so the two
+loads and their taps scale together. The taps t1 and t2 run under the array,
+with the range switches below them, so the off switches and their wiring hang
+on the taps only. cg_out, vdd and cs_out run over the array, with the vdd track
+between the two outputs. The pin filter and the pull-up sit to the right.
 
 ![Core layout](doc/core_layout.png)
 
@@ -151,19 +161,27 @@ switch node away from cg_out, which would otherwise couple about 7 fF and 5 fF.
 row on the core alone: the capacitance from node x to ground, measured by
 `benches/core.sp` from the two-port of rfin and x so that the input
 capacitor's branch is left out, with the core biased by the schematic of the
-bias block. The core is extracted with capacitance only.
+bias block. The core is extracted with capacitance only. `make wiring` prints
+the wiring capacitance of the core nets from the extracted core of a core run
+(`python3 -m measure.wiring build/signoff/core`), and counts a capacitor
+between two of cg_out, cs_out, d1 and d2 once in their total.
 
 | Figure | Extracted | Run |
 |---|---|---|
-| Core area | 57,742 um2 | `signoff run signoff/core.toml` |
+| Core area | 73,038 um2 (401 x 182 um) | `signoff run signoff/core.toml` |
 | DRC (KLayout deck, Magic full rules), LVS | clean, match | `signoff run signoff/core.toml` |
-| Capacitance at node x, core alone | 649 fF at tt, 669 fF at fast_cold | `signoff run signoff/core.toml` |
-| Poles of cg_out and cs_out at slow_hot | 2.14 and 2.37 GHz | `signoff run signoff/senbal.toml`, sparam |
+| Capacitance at node x, core alone | 607 fF at tt, 632 fF at fast_hot | `signoff run signoff/core.toml` |
+| Wiring on cg_out, cs_out, d1, d2 | 37.0, 88.1, 39.4 and 148.8 fF, 265.9 fF together | `make wiring` |
+| Wiring on x, t1, t2, g2 | 891.3, 54.2, 126.6 and 212.2 fF | `make wiring` |
+| Poles of cg_out and cs_out at slow_hot | 1.52 and 1.98 GHz | `signoff sim signoff/senbal.toml sparam` |
 
-On the schematic with no wire load on the core, the same poles sit at 2.70 and
-2.92 GHz (`signoff sim signoff/senbal.toml sparam --schematic --corner slow_hot`). The wiring,
-the resistor arrays and the full-length source and drain metal of the
-generator cells take the difference.
+The wiring on cg_out, cs_out, d1 and d2 misses its budget of 100 fF. About
+150 fF of it lies between the source and drain strips inside the transistor
+cells, and `doc/notes/core_wiring.rst` gives the split. The figure for x holds
+the 697 fF that Magic extracts between rfin and x around the input
+capacitors, which lies in the input capacitor's branch. On the schematic with no wire load on the core, the
+poles sit at 2.14 and 2.49 GHz at slow_hot (`signoff sim signoff/senbal.toml
+sparam --schematic --corner slow_hot`).
 
 ## Behavioural model
 
