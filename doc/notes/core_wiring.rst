@@ -66,3 +66,29 @@ capacitance-only extraction would not show. Reaching 100 fF needs a
 transistor layout with less source-drain metal along the fingers (for example
 metal1 on alternate ends with metal2 straps over the fingers), or smaller
 devices on d2.
+
+Effect on the benches
+---------------------
+
+With the redrawn core, `signoff sim signoff/senbal.toml sparam noise psrr
+--corner tt,slow_hot,fast_hot --samples 0` misses the gain row at slow_hot,
+which the schematic meets (`--schematic`, sparam only).
+
+.. list-table:: Figures at slow_hot, schematic and extracted core
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Smallest gain, high range (dB)
+     - 11.80
+     - 9.87
+   * - Poles of cg_out and cs_out (GHz)
+     - 2.14, 2.49
+     - 1.52, 1.98
+   * - Poles of d1 and d2 (GHz)
+     - 7.55, 5.32
+     - 6.91, 5.07
+   * - Capacitance at node x in the sparam bench (fF)
+     - 499
+     - 586
