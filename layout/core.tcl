@@ -9,8 +9,8 @@ array set fet {
     MYg  {1 4 0.15}
     M2   {24 11.5 0.15}
     M2R  {3 11.5 0.15}
-    M2C  {24 12.5 0.45}
-    M2RC {3 12.5 0.45}
+    M2C  {24 12.5 0.35}
+    M2RC {3 12.5 0.35}
     MB   {24 12 0.2}
     MBR  {3 12 0.2}
     MBC  {48 8 0.15}
@@ -49,7 +49,6 @@ array set cap {
     Cg  {6 30 28}
     Cr1 {3 30 28}
     Cv1 {3 30 28}
-    Ct  {1 3 3}
     Cc  {2 30 28}
     Cr2 {3 30 28}
     Cv2 {3 30 28}
@@ -754,21 +753,13 @@ proc draw_cg_stage {} {
     stack $x_sheet $base 1 3
     wire m3 $x_sheet $base $x_sheet [expr {$grid + 1.0}]
 
-    # Output bus, with the supply trim Ct under its middle
+    # Output bus
     set bus [expr {$base1 - 2.0}]
     set outs [output_bus cg $rows $bus]
-    lassign $cap(Ct) cu cw cl
-    set x_ct [expr {([lindex $outs 0] + [lindex $outs end]) / 2.0}]
-    set y_ct [expr {$bus - 2.0 - $cl / 2.0 - 0.2}]
-    mim cgCt Ct $x_ct $y_ct
-    stack $x_ct $bus 2 4
-    wire m4 $x_ct $y_ct $x_ct $bus 1.0
 
-    # vdd track under Ct: its bottom plate and the well of MYg
-    set vdd [expr {$y_ct - $cl / 2.0 - 2.5}]
-    set x_ctb [expr {$x_ct + $cw / 2.0 + 0.9}]
-    wire m3 $x_ctb $y_ct $x_ctb $vdd
-    stack $x_ctb $vdd 2 3
+    # vdd track under the bus for the well of MYg
+    set vdd [expr {$bus - 7.7}]
+    set x_ctb [expr {([lindex $outs 0] + [lindex $outs end]) / 2.0 + 2.4}]
     wire m2 $x_myv $vdd $x_ctb $vdd 0.6
     stack $x_myv $vdd 2 3
     wire m3 $x_myv [expr {($vr1 + $vr2) / 2}] $x_myv $vdd
