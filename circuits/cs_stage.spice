@@ -13,10 +13,11 @@ XCc2 x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XM2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=276 l=0.15 nf=24 ad=40.02 as=43.355 pd=282.96 ps=306.54
 
 * cascode, two thirds of I2 at 17 uA/um
-* L 0.35 puts the d2 pole near 6 to 12 GHz, so the CS path lags at d2 by about as much as
-* the slower cg_out lags the CG path. L 0.45 matched the phase better but its channel
-* noise, lifted by the d2 capacitance at 2.4 GHz, cost 0.1 dB of noise figure at slow_hot.
-XM2C cs_out vcas d2 vss sky130_fd_pr__nfet_01v8 w=300 l=0.35 nf=24 ad=43.5 as=47.125 pd=306.96 ps=332.54
+* L 0.25 puts the d2 pole near 7 to 10 GHz on the drawn core, so the CS path lags at d2
+* by part of what the slower cg_out costs the CG path. Longer cascodes matched the phase
+* better, but their channel noise, lifted by the d2 capacitance at 2.4 GHz, cost 0.2 to
+* 0.4 dB of noise figure at slow_hot.
+XM2C cs_out vcas d2 vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=24 ad=43.5 as=47.125 pd=306.96 ps=332.54
 
 * bleed into d2, a third of I2 in eight slices of the replica bleed
 * A third leaves cs_out near 0.9 V at fast_hot and keeps the bleed's noise and its
@@ -44,7 +45,7 @@ XCsb sb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * ics = I2/8 less the replica bleed, so M2RC carries the same fraction as M2C,
 * d2r follows d2 and I2 does not rise with d2
 XM2R d2r ics vss vss sky130_fd_pr__nfet_01v8 w=34.5 l=0.15 nf=3 ad=6.67 as=6.67 pd=47.16 ps=47.16
-XM2RC ics vcas d2r vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.35 nf=3 ad=7.25 as=7.25 pd=51.16 ps=51.16
+XM2RC ics vcas d2r vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.25 nf=3 ad=7.25 as=7.25 pd=51.16 ps=51.16
 XRdbr vdd sbr vss sky130_fd_pr__res_high_po w=5.73 l=11.427
 XMBR sbrc vbleed sbr vdd sky130_fd_pr__pfet_01v8 w=36 l=0.2 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
 XMBRC d2r vbleed_cas sbrc sbrc sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
