@@ -1041,7 +1041,9 @@ proc draw_cs_stage {} {
     set x_cv [lindex [dict get $groups Cv2] 0]
     lassign [res_via csRg 0 1] x_ics hy
     wire m2 [expr {min($slot_right, $x_cr, $x_ics, $x_tgi)}] $t_ics [expr {max($slot_right, $x_cr, $x_ics)}] $t_ics 0.6
-    strap_drop $x_cr $strap $t_ics
+    set x_drop $x_cr
+    if {abs($slot_right - $x_cr) < 1.0} {set x_drop $slot_right}
+    strap_drop $x_drop $strap $t_ics
     stack $slot_right $t_ics 2 3
     wire m3 $slot_right [dict get $rows exit] $slot_right $t_ics
     stack $x_ics $t_ics 2 3
