@@ -38,7 +38,7 @@ SOURCES = {"senbal": "extracted", "core": "extracted", "dc": "schematic"}
 CORE_LAYOUT = "build/layout/senbal_core.gds"
 
 # V(x) is I1 times Rb, the 270 ohm from x to ground.
-RB_OHMS = 270.0
+RB_OHMS = 260.0
 
 PLOT_LIMIT_BYTES = 150_000
 PLOT_SIZE = (5.6, 3.4)
