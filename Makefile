@@ -69,8 +69,17 @@ linearity: model $(FIT_CARDS)
 	$(PYTHON) -m measure.linearity --fit $(FIT) --out build/linearity -j 3; status=$$?; \
 	$(PYTHON) -m measure.modeldoc --out doc/model_records.rst build/blocker build/linearity; exit $$status
 
-# Run the unit tests, then every sign-off configuration
-test: pytest signoff
+# Run the unit tests beside every sign-off configuration
+# The pytest cases take one core for about 3 minutes, so they run while the sign-off runs
+# and their log is printed after it; either failing fails the target.
+test:
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$pytest; pytest_status=$$?; \
+	echo "make: pytest -q tests"; cat build/pytest.log; \
+	if [ $$pytest_status -ne 0 ]; then echo "make: pytest failed"; status=1; fi; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -23,7 +23,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Power up and keep the last 400 ns on a uniform step
-tran 10p 1u 0.6u 10p
+* Steps of at most 20 ps (50 points in a tone period) take about half the time of 10 ps,
+* against which the gain moved by 0.002 dB and the power by 0.003 mW at tt (signoff sim
+* of this bench, extracted core).
+tran 10p 1u 0.6u 20p
 linearize v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_pin) i(vidd) v(xdut.x) v(xdut.bypass)
 let vod = v(outp) - v(outn)
 let vemf = v(xsurroundings.xsource.emf)

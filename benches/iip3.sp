@@ -54,7 +54,10 @@ foreach high 1 0
       reset
 
       * Keep 40 ns for the FFT after 20 ns of settling
-      tran 5p 60n 0 5p
+      * Steps of at most 10 ps give 95 to 100 points in a tone period and half the run time
+      * of 5 ps, against which both IIP3 figures moved by 0.02 dB or less at tt and slow_cold
+      * (signoff sim of this bench, extracted core).
+      tran 5p 60n 0 10p
       linearize v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_rail)
       let vod = v(outp) - v(outn)
       let vemf = v(xsurroundings.xsource.emf)
@@ -70,7 +73,7 @@ alterparam range_high=1
 alterparam tone=0
 alterparam clock_delay=1n
 reset
-tran 5p 60n 0 5p
+tran 5p 60n 0 10p
 linearize v(outp) v(outn) v(xsurroundings.xsource.emf) v(vdd_rail)
 let vod = v(outp) - v(outn)
 let vemf = v(xsurroundings.xsource.emf)

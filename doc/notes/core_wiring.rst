@@ -92,3 +92,12 @@ which the schematic meets (`--schematic`, sparam only).
    * - Capacitance at node x in the sparam bench (fF)
      - 499
      - 586
+
+The table is from the first drawing, with M2C at L 0.45 um and a trim on
+cg_out. M2C and its replica were then shortened to L 0.25 um and the trim was
+taken out (see the note Noise figure of the drawn core). The sign-off run
+(``signoff run signoff/senbal.toml``, extracted core) then reads at slow_hot a
+smallest gain of 10.83 dB, output poles of 1.74 and 2.11 GHz, poles of d1 and
+d2 of 7.0 and 7.1 GHz and 575 fF at node x. The gain row holds; the 3 GHz
+budget of the output poles and the 100 fF budget of the wiring stand in the
+pending list.

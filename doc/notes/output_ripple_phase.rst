@@ -54,3 +54,16 @@ their 3 GHz budget at slow_hot (1.81 and 2.34 GHz from node x). The longer
 M2C and the trim at cg_out cost about 0.3 dB of noise figure at slow_hot
 against the fastest CS path tried, which read 5.49 dB with a phase error of
 13.7 degrees.
+
+On the drawn core
+-----------------
+
+The final sizing above was made on the schematic with the core wire-load
+estimates. On the extracted core the cg_out pole sat lower than estimated, so
+the trim on cg_out was taken out and M2C was shortened to L 0.25 um, which
+buys noise figure and leaves the phase error at 6.7 degrees at slow_hot and
+at most 8.6 degrees (slow_cold) at the five corners (``signoff run
+signoff/senbal.toml``, extracted core). The same run reads a supply gain of
+-31.0 dB at tt, -27.5 dB at slow_hot, -29.4 dB at slow_cold, -30.6 dB at
+fast_cold and -26.0 dB at fast_hot, with the ripple fractions of cg_out and
+cs_out 0.03 to 0.06 apart at the peak.

@@ -231,7 +231,7 @@ under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`
 | `make blocker` | runs the fitted model beside two blockers and two weak tones in spectrum holes, and rewrites `doc/model_records.rst` |
 | `make datasheet` | draws the datasheet curves in `doc/datasheet/` and writes the table of `doc/datasheet.rst` and of this README from `build/signoff` (or the folders in `RUNS`) and the records in `build/linearity` and `build/blocker` |
 | `make crossings` | runs the op, sparam and startup benches on the schematic and the psrr bench with the extracted core once at three crossings of the corner ranges, outside CI |
-| `make test` | runs the pytest cases of the measurement code, draws the core, then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the pytest cases of the measurement code beside the sign-off: draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, then the pytest log; it fails if either fails |
 | `signoff sim signoff/senbal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 `make test` is the test command, and `.ci/run` installs what it needs and
