@@ -64,7 +64,7 @@ Pins
 Operating conditions
 --------------------
 
-SENBAL is specified at the four corners below, which cover the supply and
+SENBAL is specified at the five corners below, which cover the supply and
 temperature range together with the process and passive-component spread of
 the PDK.
 
@@ -97,6 +97,11 @@ the PDK.
      - 1.89 V
      - -40 C
      - low
+   * - fast_hot
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
 
 Every testbench places SENBAL in the same surroundings, and your system
 should be no easier on it than these.
@@ -116,13 +121,13 @@ should be no easier on it than these.
    * - Neighbour on the rail
      - A sky130_fd_sc_hd inverter chain (inv_2 to inv_16 into 2 pF) switching at 100 MHz
    * - Supply ramp at power-up
-     - 10 us (start-up bench) and 100 ns (whole-circuit function bench)
+     - 10 us and 100 ns (start-up bench), 100 ns (whole-circuit function bench)
 
 Electrical characteristics
 --------------------------
 
 The table gives the figures of the sign-off runs. Min and Max are the least and
-greatest value over the four corners, and Typ is the value at tt. A row with a
+greatest value over the five corners, and Typ is the value at tt. A row with a
 Typ alone is specified at tt only, and a row over mismatch samples gives the
 least, mean and greatest of the samples. The Status column is the verdict of
 the run on each row of the specification, and a stretch row gates nothing.
@@ -587,7 +592,7 @@ The band from 0.4 to 2.4 GHz is shaded.
 .. figure:: datasheet/startup.png
 
    Supply and common-gate current during a 10 us supply ramp at tt, extracted
-   core, from the startup bench. The current is V(x) over the 270 ohm of Rb.
+   core, from the startup bench. The current is V(x) over the 260 ohm of Rb.
 
 Behavioural model
 -----------------
@@ -606,9 +611,12 @@ model, and the guide Model records gives them in
 full with their commands and corners. ``make linearity`` sweeps the input
 from -40 to 0 dBm per tone for the IIP3 and the 1 dB compression point.
 ``make blocker`` places two primary users at 0.90 and 1.00 GHz and a -80 dBm
-weak tone in each of the spectrum holes at 0.95 and 1.10 GHz, and reports the
+weak tone in each of the spectrum holes at 0.93 and 1.10 GHz, and reports the
 weak tones' desensitization and the intermodulation that falls into the holes
-against the blocker level.
+against the blocker level. The weak tone sits at 0.93 GHz and not at the
+blockers' midpoint of 0.95 GHz, where the product 0.90 + 1.00 - 0.95 GHz would
+land on the weak tone itself and the loss would depend on the tones' starting
+phases.
 
 Layout
 ------

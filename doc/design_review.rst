@@ -333,7 +333,7 @@ sized. It ran no project bench and no extraction.
      - A longer M2 does not cut its noise at 0.4 GHz and costs C(x).
      - serious
      - The length lever is dropped; M2 stays 276 um at L 0.15 um.
-     - Sign-off run: NF at fast_hot 5.30 dB over the band against 5.20 dB at 2.4 GHz. signoff run signoff/core.toml: cx_node 607 to 632 fF against 690 fF.
+     - Sign-off run: NF at fast_hot 5.30 dB over the band against 5.20 dB at 2.4 GHz. signoff run signoff/core.toml: cx_node 587 fF (tt) to 610 fF (fast_hot) against at most 690 fF.
    * - N7
      - With the bleed's capacitance the d2 pole falls to 9.3 to 9.6 GHz at slow_hot.
      - moderate

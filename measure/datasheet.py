@@ -37,7 +37,7 @@ RECORDS = {"linearity": "make linearity", "blocker": "make blocker"}
 SOURCES = {"senbal": "extracted", "core": "extracted", "dc": "schematic"}
 CORE_LAYOUT = "build/layout/senbal_core.gds"
 
-# V(x) is I1 times Rb, the 270 ohm from x to ground.
+# V(x) is I1 times Rb, the 260 ohm from x to ground.
 RB_OHMS = 260.0
 
 PLOT_LIMIT_BYTES = 150_000
@@ -104,8 +104,9 @@ LINES = (
     Line("Rollett K, smallest from 1 MHz to 10 GHz, both ranges", "senbal", row="stability", digits=0),
     Line("Largest abs(delta) from 1 MHz to 10 GHz", "senbal", bench="stability", figure="delta_max", digits=2),
     Line("Start-up settling after vdd reaches 90 % of a 10 us ramp", "senbal", row="startup", digits=2),
-    Line("Supply at which the common-gate current first reaches half its final value", "senbal",
+    Line("Supply at which the common-gate current first reaches half its final value, 10 us ramp", "senbal",
          bench="startup", figure="vdd_half_v", unit="V", digits=2),
+    Line("Start-up settling after vdd reaches 90 % of a 100 ns ramp", "senbal", row="startup_fast", digits=2),
     Line("Model gain against the transistors at 1 GHz, worst of both ranges", "senbal", row="model_gain",
          source="model"),
     Line("Model gain at 1 GHz, high range", "senbal", bench="model", figure="model_gain_high_db", unit="dB",
@@ -134,6 +135,11 @@ LINES = (
     Line("Vds less vdsat of M1C, high range", "dc", row="headroom_m1c", digits=0),
     Line("Vds less vdsat of M2, high range", "dc", row="headroom_m2", digits=0),
     Line("Vds less vdsat of M2C, high range", "dc", row="headroom_m2c", digits=0),
+    Line("Vsd less vdsat of the bleed source MB, high range", "dc", row="headroom_mb", digits=0),
+    Line("Vsd less vdsat of the bleed cascode MBC, high range", "dc", row="headroom_mbc", digits=0),
+    Line("Vds less vdsat of the outp follower's sink, high range", "dc", row="headroom_sink_p", digits=0),
+    Line("Vds less vdsat of the outn follower's sink, high range", "dc", row="headroom_sink_n", digits=0),
+    Line("Largest gate drive of a filter bypass switch in operation", "dc", row="bypass_released", digits=0),
     Line("Drain current of M1 over 20 mismatch samples at tt", "dc", row="spread_i1", digits=3),
     Line("Drain current of M2 over 20 mismatch samples at tt", "dc", row="spread_i2", digits=2),
     Line("Capacitance from node x to ground, core alone, largest from 0.4 to 2.4 GHz", "core", row="cx_node",

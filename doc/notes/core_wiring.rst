@@ -100,4 +100,5 @@ taken out (see the note Noise figure of the drawn core). The sign-off run
 smallest gain of 10.83 dB, output poles of 1.74 and 2.11 GHz, poles of d1 and
 d2 of 7.0 and 7.1 GHz and 575 fF at node x. The gain row holds; the 3 GHz
 budget of the output poles and the 100 fF budget of the wiring stand in the
-pending list.
+pending list. `make wiring` on the core run of that tree reads 35.3, 93.9, 39.4
+and 155.1 fF, 266.0 fF together.
