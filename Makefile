@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUNS ?= build/signoff
 
-.PHONY: function review layout plot model fit blocker linearity datasheet crossings followers-units test pytest signoff lock clean
+.PHONY: function review layout plot wiring model fit blocker linearity datasheet crossings followers-units estimates test pytest signoff lock clean
 
 # Run the whole circuit at typical, high range
 function:
@@ -28,6 +28,11 @@ layout:
 # Redraw the layout plot of the documents
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/senbal_core.gds doc/core_layout.png
+
+# Print the wiring capacitance of the core nets from the extracted core of a core run
+WIRING_RUN ?= build/signoff/core
+wiring:
+	$(PYTHON) -m measure.wiring $(WIRING_RUN)
 
 # Draw the datasheet curves and write its table from the sign-off runs
 # RUNS may list several folders, and each configuration's run is taken from the first that holds it.
@@ -64,8 +69,17 @@ linearity: model $(FIT_CARDS)
 	$(PYTHON) -m measure.linearity --fit $(FIT) --out build/linearity -j 3; status=$$?; \
 	$(PYTHON) -m measure.modeldoc --out doc/model_records.rst build/blocker build/linearity; exit $$status
 
-# Run the unit tests, then every sign-off configuration
-test: pytest signoff
+# Run the unit tests beside every sign-off configuration
+# The pytest cases take one core for about 3 minutes, so they run while the sign-off runs
+# and their log is printed after it; either failing fails the target.
+test:
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$pytest; pytest_status=$$?; \
+	echo "make: pytest -q tests"; cat build/pytest.log; \
+	if [ $$pytest_status -ne 0 ]; then echo "make: pytest failed"; status=1; fi; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -99,6 +113,17 @@ crossings:
 	$(SIGNOFF) sim signoff/crossings/crossings.toml op sparam startup --schematic --samples 0 -j 4 --out build/crossings
 	$(SIGNOFF) sim signoff/crossings/crossings.toml psrr --samples 0 -j 3 --out build/crossings_psrr
 
+# Run the schematic with the wire-load estimates of the core nets at every corner
+ESTIMATES := build/estimates
+ESTIMATE_CORNERS := tt,slow_hot,slow_cold,fast_cold,fast_hot
+
+estimates:
+	rm -rf $(ESTIMATES) && mkdir -p $(ESTIMATES)
+	cp -r benches circuits $(ESTIMATES)/
+	cat benches/estimates.spice >> $(ESTIMATES)/benches/env.spice
+	$(SIGNOFF) sim signoff/records/estimates.toml sparam noise psrr iip3 stability startup function --schematic --corner $(ESTIMATE_CORNERS) -j 4 --out $(ESTIMATES)/runs
+
 # Compare the follower and sink currents with the followers written unit by unit
 followers-units:
+	$(PYTHON) -m measure.units circuits/followers.spice --out build/records/followers_units.spice
 	$(SIGNOFF) sim signoff/records/followers_units.toml followers_units --corner tt,slow_cold --samples 0 -j 2 --out build/followers_units
