@@ -74,7 +74,7 @@ linearity: model $(FIT_CARDS)
 # and their log is printed after it; either failing fails the target.
 test:
 	@mkdir -p build
-	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
+	@$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & pytest=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$pytest; pytest_status=$$?; \
 	echo "make: pytest -q tests"; cat build/pytest.log; \
@@ -126,4 +126,4 @@ estimates:
 # Compare the follower and sink currents with the followers written unit by unit
 followers-units:
 	$(PYTHON) -m measure.units circuits/followers.spice --out build/records/followers_units.spice
-	$(SIGNOFF) sim signoff/records/followers_units.toml followers_units --corner tt,slow_cold --samples 0 -j 2 --out build/followers_units
+	$(SIGNOFF) sim signoff/records/followers_units.toml followers_units --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 5 --out build/followers_units

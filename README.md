@@ -240,7 +240,7 @@ under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`
 | `make crossings` | runs the op, sparam and startup benches on the schematic and the psrr bench with the extracted core once at two crossings of the corner ranges, outside CI |
 | `make estimates` | runs the schematic with the wire-load estimates of the core nets (`benches/estimates.spice`) at the five corners into `build/estimates`, outside CI |
 | `make wiring` | prints the wiring capacitance of cg_out, cs_out, d1 and d2 from the extracted core of a core run (`WIRING_RUN`, default `build/signoff/core`) |
-| `make followers-units` | writes the followers one instance per finger (`python3 -m measure.units`, a generated netlist in `build/records/`) and compares their currents with the multi-finger netlist at tt and slow_cold |
+| `make followers-units` | writes the followers one instance per finger (`python3 -m measure.units`, a generated netlist in `build/records/`) and compares their currents with the multi-finger netlist at the five corners |
 | `make test` | runs the pytest cases of the measurement code beside the sign-off: draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, then the pytest log; it fails if either fails |
 | `signoff sim signoff/senbal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
