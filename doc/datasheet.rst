@@ -656,7 +656,11 @@ transistors with the extracted core, writes them to ``model.spice`` in the run
 folder, and then simulates the fitted model in the same surroundings. The
 model rows of the table come from that second simulation, except the 1 dB
 compression points, which come from the model's sweep of input level
-(``make linearity``). The model holds no noise.
+(``make linearity``). The model's compression follows from a single tanh
+fitted to the third-order products, and at tt the transistors lose 1 dB of
+gain at a lower input level than these rows give, so you should read them as
+estimates and confirm any compression level that you rely on against the
+transistors. The model holds no noise.
 
 The long records that the transistors cannot carry in CI run on the fitted
 model, and the guide Model records gives them in
