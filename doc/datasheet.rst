@@ -658,9 +658,9 @@ model rows of the table come from that second simulation, except the 1 dB
 compression points, which come from the model's sweep of input level
 (``make linearity``). The model's compression follows from a single tanh
 fitted to the third-order products, and at tt the transistors lose 1 dB of
-gain at a lower input level than these rows give, so you should read them as
-estimates and confirm any compression level that you rely on against the
-transistors. The model holds no noise.
+gain at a lower input level than the two compression rows give, so you should
+read those rows as estimates and confirm any compression level that you rely
+on against the transistors. The model holds no noise.
 
 The long records that the transistors cannot carry in CI run on the fitted
 model, and the guide Model records gives them in
